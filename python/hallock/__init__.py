@@ -1,0 +1,1 @@
+"""Measurement, sizing and plotting for the hallock receiver core."""

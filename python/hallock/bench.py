@@ -1,0 +1,76 @@
+"""Command benches: plain ngspice decks from benches/ run under signoff's corner.
+
+signoff starts a command bench in the project root with SIGNOFF_DIR,
+SIGNOFF_HEADER (models, .temp, seed, .param vdd) and SIGNOFF_NETLIST (the
+cells) set. Each deck here keeps its own title line and defaults; the runner
+inserts the header, the cells and the kit's logic cells after the title and
+appends the values that an earlier run chose as .param lines, which override
+the deck's defaults.
+"""
+
+import os
+import pathlib
+import re
+
+from hallock import freq, spice
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+class Corner:
+    def __init__(self):
+        missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+                   if not os.environ.get(name)]
+        if missing:
+            raise SystemExit(f"not run by signoff: {', '.join(missing)} unset")
+        self.folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+        self.header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
+        self.netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+        self.name = os.environ.get("SIGNOFF_CORNER", "")
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise SystemExit(f"{path}: missing")
+
+    def compose(self, deck, params=None):
+        lines = (ROOT / deck).read_text().splitlines()
+        body = [
+            lines[0],
+            f".include {self.header}",
+            f".include {self.netlist}",
+            f".include {spice.STDCELL}",
+        ]
+        for line in lines[1:]:
+            match = re.match(r"^\s*\.include\s+(\S+)", line, re.IGNORECASE)
+            if match and not os.path.isabs(match.group(1)):
+                line = f".include {ROOT / match.group(1)}"
+            if line.strip().lower() == ".end":
+                break
+            body.append(line)
+        for name, value in (params or {}).items():
+            body.append(f".param {name}={value}")
+        body.append(".end")
+        return "\n".join(body) + "\n"
+
+    def run(self, deck, name, params=None, timeout=3600):
+        """Run one deck in SIGNOFF_DIR/name; return (log, folder)."""
+        folder = self.folder / name
+        log = spice.run(self.compose(deck, params), folder, name="run", timeout=timeout)
+        return log, folder
+
+
+def figures(log):
+    """The name = number lines that a deck echoed."""
+    found = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    return found
+
+
+def tank_frequency(folder, start, stop, file="tank.dat"):
+    data = freq.load(pathlib.Path(folder) / file)
+    t = data["time"]
+    return freq.frequency(t, data["v(tank_p)"] - data["v(tank_n)"], start, stop)

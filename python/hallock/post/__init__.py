@@ -1,0 +1,1 @@
+"""Figures of each bench, computed from what its deck wrote in SIGNOFF_DIR."""

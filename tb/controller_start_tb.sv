@@ -1,0 +1,307 @@
+`timescale 1ns / 1ps
+
+module controller_start_tb;
+
+    // exactly four prescaler periods in one reference period (81.27 and 325.1 MHz)
+    localparam realtime REF_HALF = 6.152;
+    localparam realtime CLK_QUARTER = REF_HALF / 8;
+    localparam realtime VCO_START = 30.0;
+    localparam realtime CLK_OFFSET = 1.0;
+    localparam realtime LONG_PULSE = 5.0;
+    localparam realtime SHORT_PULSE = 0.2;
+
+    // sampled output bits
+    localparam int PD = 4, LOOP = 3, CP = 2, MUTE = 1, LOCK = 0;
+
+    logic       clk_i = 1'b0, clk_q = 1'b0, ref_clk = 1'b0;
+    logic       up = 1'b0, dn = 1'b0, en = 1'b0, rst_n = 1'b1, bit_tick = 1'b0;
+    logic [1:0] settle = 2'd0;
+    wire        div, loop_closed, cp_en, mute, pd, locked, data, data_valid;
+
+    controller dut (.*);
+
+    int failures = 0;
+    int unknown_outputs = 0;
+    int period = 0;
+    bit monitoring = 1'b0;
+
+    task automatic check(input string what, input integer got, input integer want);
+        if (got !== want) begin
+            failures++;
+            $display("FAIL %s: %0d, expected %0d", what, got, want);
+        end else
+            $display("ok   %s: %0d", what, got);
+    endtask
+
+    // reference
+    always #REF_HALF ref_clk = ~ref_clk;
+
+    // prescaler clocks
+    // Like the VCO, they run only while pd is low, after a start-up delay,
+    // and stop low when pd rises.
+    int clk_edges_in_off = 0;
+
+    always begin
+        wait (pd === 1'b0);
+        #VCO_START;
+        @(posedge ref_clk);
+        #CLK_OFFSET;
+        while (pd === 1'b0) begin
+            clk_i = 1'b1;
+            #CLK_QUARTER clk_q = 1'b1;
+            #CLK_QUARTER clk_i = 1'b0;
+            #CLK_QUARTER clk_q = 1'b0;
+            #CLK_QUARTER;
+        end
+    end
+
+    always @(posedge clk_i)
+        if (pd !== 1'b0) clk_edges_in_off++;
+
+    // phase detector pulses
+    // A long pulse spans a prescaler edge and must be seen. Long pulses
+    // alternate between up and dn, starting with next_up. The short pair is
+    // the PFD's reset pulse in lock, which ends before the next clk_i edge.
+    // Periods are counted in the same block, so that last_long names its own
+    // edge.
+    int long_pulses = 0;
+    int last_long = 0;
+    bit next_up = 1'b1;
+
+    always @(posedge ref_clk) begin
+        period++;
+        if (pd === 1'b0)
+            if (long_pulses > 0) begin
+                long_pulses--;
+                last_long = period;
+                if (next_up) up = 1'b1;
+                else         dn = 1'b1;
+                next_up = !next_up;
+                #LONG_PULSE;
+                up = 1'b0;
+                dn = 1'b0;
+            end else begin
+                up = 1'b1;
+                dn = 1'b1;
+                #SHORT_PULSE;
+                up = 1'b0;
+                dn = 1'b0;
+            end
+    end
+
+    // output events by reference period
+    // Sampled on the falling edge, so that a change is charged to the rising
+    // edge that caused it.
+    logic [4:0] sampled = 'x;
+    int rise[5];
+    int fall[5];
+
+    always @(negedge ref_clk) begin
+        logic [4:0] now;
+        now = {pd, loop_closed, cp_en, mute, locked};
+        for (int i = 0; i < 5; i++) begin
+            if (now[i] === 1'b1 && sampled[i] === 1'b0) rise[i] = period;
+            if (now[i] === 1'b0 && sampled[i] === 1'b1) fall[i] = period;
+        end
+        sampled = now;
+    end
+
+    // unknown outputs
+    wire [7:0] outputs = {div, loop_closed, cp_en, mute, pd, locked, data, data_valid};
+
+    always @(negedge ref_clk or posedge clk_i or negedge clk_i)
+        if (monitoring && $isunknown(outputs)) begin
+            unknown_outputs++;
+            if (unknown_outputs <= 5) $display("FAIL unknown output %b at %0t", outputs, $time);
+        end
+
+    // divide by 4
+    int clk_count = 0;
+    int div_periods = 0;
+    int div_wrong = 0;
+
+    always @(posedge clk_i) clk_count++;
+
+    always @(posedge div) begin
+        if (clk_count != 0) begin
+            div_periods++;
+            if (clk_count != 4) div_wrong++;
+        end
+        clk_count = 0;
+    end
+
+    always @(negedge pd) clk_count = 0;
+
+    task automatic expect_outputs(input string when, input logic [4:0] want);
+        logic [4:0] now;
+        now = {pd, loop_closed, cp_en, mute, locked};
+        if (now !== want) begin
+            failures++;
+            $display("FAIL %s: pd loop_closed cp_en mute locked = %b, expected %b", when, now, want);
+        end else
+            $display("ok   %s: pd loop_closed cp_en mute locked = %b", when, now);
+    endtask
+
+    // the output log is read just after the falling edge that updates it
+    task automatic next_period;
+        @(negedge ref_clk);
+        #0.1;
+    endtask
+
+    task automatic wait_periods(input int count);
+        repeat (count) next_period();
+    endtask
+
+    // one enable from off to receive and back
+    task automatic run_sequence(input logic [1:0] code, input bit relapse);
+        int start, settle_periods, loop_falls, stray;
+
+        settle_periods = 32 << code;
+        settle = code;
+        $display("settle code %0d, %0d periods", code, settle_periods);
+        clk_edges_in_off = 0;
+        foreach (rise[i]) begin
+            rise[i] = -1000;
+            fall[i] = -1000;
+        end
+
+        // off to acquire
+        next_period();
+        en = 1'b1;
+        start = period;
+        for (int i = 0; i < 8 && pd !== 1'b0; i++) next_period();
+        check("periods from en to pd low", fall[PD] - start, 4);
+        check("prescaler edges while pd was high", clk_edges_in_off, 0);
+        check("loop_closed rises with pd low", rise[LOOP] - start, 4);
+        check("cp_en rises with pd low", rise[CP] - start, 4);
+        expect_outputs("acquire", 5'b01110);
+
+        // acquire with long pulses, a gap, and one stray pulse
+        wait (clk_i === 1'b1);
+        next_up = 1'b1;
+        long_pulses = 20;
+        wait (long_pulses == 0);
+        wait_periods(10);
+        expect_outputs("acquire after a 10-period gap", 5'b01110);
+        next_up = 1'b0;
+        long_pulses = 1;
+        wait (long_pulses == 0);
+        stray = last_long;
+        wait_periods(18);
+        expect_outputs("acquire 18 periods after the stray pulse", 5'b01110);
+
+        // settle
+        for (int i = 0; i < 8 && locked !== 1'b1; i++) next_period();
+        check("periods from the last long pulse to locked", rise[LOCK] - stray, 22);
+        expect_outputs("settle", 5'b01111);
+
+        if (relapse) begin
+            wait_periods(10);
+            next_up = 1'b1;
+            long_pulses = 1;
+            wait (long_pulses == 0);
+            stray = last_long;
+            for (int i = 0; i < 8 && locked !== 1'b0; i++) next_period();
+            check("periods from a pulse in settle to acquire", fall[LOCK] - stray, 4);
+            expect_outputs("acquire again", 5'b01110);
+            for (int i = 0; i < 40 && locked !== 1'b1; i++) next_period();
+            check("periods from the pulse to locked again", rise[LOCK] - stray, 22);
+        end
+
+        // open
+        for (int i = 0; i < 300 && loop_closed !== 1'b0; i++) next_period();
+        loop_falls = fall[LOOP];
+        check("settle periods", loop_falls - rise[LOCK], settle_periods);
+        expect_outputs("open", 5'b00111);
+        next_period();
+        check("cp_en falls after loop_closed by", fall[CP] - loop_falls, 1);
+        expect_outputs("open, pump off", 5'b00011);
+
+        // receive, where pulses of any length must not close the loop
+        for (int i = 0; i < 12 && mute !== 1'b0; i++) next_period();
+        check("guard periods before unmute", fall[MUTE] - loop_falls, 8);
+        expect_outputs("receive", 5'b00001);
+        long_pulses = 12;
+        wait (long_pulses == 0);
+        wait_periods(30);
+        expect_outputs("receive after long pulses", 5'b00001);
+        check("data", data, 0);
+        check("data_valid", data_valid, 0);
+
+        // back to off
+        next_period();
+        en = 1'b0;
+        start = period;
+        for (int i = 0; i < 8 && pd !== 1'b1; i++) next_period();
+        check("periods from en low to pd high", rise[PD] - start, 4);
+        expect_outputs("off", 5'b10010);
+        wait_periods(4);
+        check("div in off", div, 0);
+    endtask
+
+    initial begin
+        int start;
+
+        // reset with the prescaler clocks stopped
+        #0.5 rst_n = 1'b0;
+        #0.5 monitoring = 1'b1;
+        if ($isunknown(outputs)) begin
+            unknown_outputs++;
+            $display("FAIL unknown output %b in reset", outputs);
+        end
+        expect_outputs("reset, no clock edge yet", 5'b10010);
+        check("div after reset", div, 0);
+        check("data after reset", data, 0);
+        check("data_valid after reset", data_valid, 0);
+        wait_periods(3);
+        rst_n = 1'b1;
+        wait_periods(3);
+        expect_outputs("off", 5'b10010);
+
+        run_sequence(2'd0, 1'b1);
+        run_sequence(2'd1, 1'b0);
+        run_sequence(2'd2, 1'b0);
+        run_sequence(2'd3, 1'b0);
+
+        // asynchronous reset with the clocks running, released with en high
+        settle = 2'd0;
+        next_period();
+        en = 1'b1;
+        wait (clk_i === 1'b1);
+        wait_periods(4);
+        #1 rst_n = 1'b0;
+        #1;
+        expect_outputs("reset in acquire, before any clock edge", 5'b10010);
+        check("div at reset", div, 0);
+        wait_periods(2);
+        rst_n = 1'b1;
+        start = period;
+        for (int i = 0; i < 10 && pd !== 1'b0; i++) next_period();
+        check("periods from reset release to pd low", fall[PD] - start, 6);
+        en = 1'b0;
+        for (int i = 0; i < 8 && pd !== 1'b1; i++) next_period();
+        wait_periods(2);
+        expect_outputs("off again", 5'b10010);
+        run_sequence(2'd0, 1'b0);
+
+        check("divide-by-4 periods not 4 clk_i periods", div_wrong, 0);
+        if (div_periods < 100) begin
+            failures++;
+            $display("FAIL only %0d div periods checked", div_periods);
+        end
+        $display("div_periods = %0d", div_periods);
+        $display("unknown_outputs = %0d", unknown_outputs);
+        $display("failures = %0d", failures + unknown_outputs);
+        $finish;
+    end
+
+    // bound on simulated time
+    initial begin
+        #100us;
+        $display("FAIL time limit reached");
+        $display("unknown_outputs = %0d", unknown_outputs);
+        $display("failures = %0d", failures + unknown_outputs + 1);
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,60 @@
+import pathlib
+import re
+import shutil
+import subprocess
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+SOURCES = [ROOT / "tb" / "controller_start_tb.sv", ROOT / "rtl" / "controller.sv"]
+
+
+def tool(name):
+    path = shutil.which(name)
+    if path is None:
+        pytest.fail(f"{name} not found")
+    return path
+
+
+@pytest.fixture(scope="module")
+def log(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("controller_start")
+    compiled = folder / "controller_start_tb"
+    subprocess.run([tool("iverilog"), "-g2012", "-Wall", "-o", str(compiled), *map(str, SOURCES)],
+                   check=True, capture_output=True, text=True, timeout=120)
+    result = subprocess.run([tool("vvp"), "-n", str(compiled)], cwd=folder,
+                            capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stderr
+    return result.stdout
+
+
+def figure(log, name):
+    found = re.findall(rf"^{name} = (\d+)$", log, re.MULTILINE)
+    assert len(found) == 1, f"{name} printed {len(found)} times"
+    return int(found[0])
+
+
+def test_no_failed_check(log):
+    failed = [line for line in log.splitlines() if line.startswith("FAIL")]
+    assert not failed, "\n".join(failed)
+    assert figure(log, "failures") == 0
+
+
+def test_outputs_known(log):
+    assert figure(log, "unknown_outputs") == 0
+
+
+@pytest.mark.parametrize("periods", [32, 64, 128, 256])
+def test_settle_count_reached(log, periods):
+    assert f"ok   settle periods: {periods}" in log
+
+
+def test_sequence_checked(log):
+    for line in ("ok   periods from en to pd low: 4",
+                 "ok   prescaler edges while pd was high: 0",
+                 "ok   cp_en falls after loop_closed by: 1",
+                 "ok   guard periods before unmute: 8",
+                 "ok   periods from a pulse in settle to acquire: 4",
+                 "ok   receive after long pulses"):
+        assert line in log
+    assert figure(log, "div_periods") >= 100
