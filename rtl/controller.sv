@@ -67,12 +67,31 @@ module controller (
         else             clk_reset_sync <= {clk_reset_sync[0], 1'b1};
     assign clk_rst_n = clk_reset_sync[1];
 
-    // divide by 4
+    // aligned start of the divide by 4
+    // The divider waits for a reference edge and starts so that its first
+    // rising edge leads the next reference edge by less than a prescaler
+    // cycle. Started at a random phase, it would let the pump run for up to a
+    // whole reference period and kick the VCO by tens of MHz.
+    logic [2:0] ref_seen;
+    logic       ref_rise;
+    logic       started;
     logic [1:0] div_count;
 
     always_ff @(posedge clk_i or negedge clk_rst_n)
-        if (!clk_rst_n) div_count <= 2'd0;
-        else            div_count <= div_count + 2'd1;
+        if (!clk_rst_n) ref_seen <= 3'b000;
+        else            ref_seen <= {ref_seen[1:0], ref_clk};
+    assign ref_rise = ref_seen[1] & ~ref_seen[2];
+
+    always_ff @(posedge clk_i or negedge clk_rst_n)
+        if (!clk_rst_n)    started <= 1'b0;
+        else if (ref_rise) started <= 1'b1;
+
+    // preset 1 puts the first rising edge three cycles after the edge that
+    // found the reference high
+    always_ff @(posedge clk_i or negedge clk_rst_n)
+        if (!clk_rst_n)    div_count <= 2'd0;
+        else if (started)  div_count <= div_count + 2'd1;
+        else if (ref_rise) div_count <= 2'd1;
     assign div = div_count[1];
 
     // up and dn sampling
@@ -106,6 +125,15 @@ module controller (
         else            activity_sync <= {activity_sync[0], activity_clk};
     assign activity = activity_sync[1];
 
+    // divider running, into the reference domain
+    logic [1:0] started_sync;
+    logic       running;
+
+    always_ff @(posedge ref_clk or negedge ref_rst_n)
+        if (!ref_rst_n) started_sync <= 2'b00;
+        else            started_sync <= {started_sync[0], started};
+    assign running = started_sync[1];
+
     // settle code
     // settle[1:0] is a static pin setting and is not synchronised.
     logic [8:0] settle_periods;
@@ -132,7 +160,7 @@ module controller (
                     count_next = '0;
                 end
             ACQUIRE:
-                if (activity)
+                if (activity || !loop_closed)
                     count_next = '0;
                 else if (count == 9'(QUIET_PERIODS - 1)) begin
                     state_next = SETTLE;
@@ -174,8 +202,10 @@ module controller (
         end
 
     // registered outputs
-    // cp_en falls one period after loop_closed, so that the pump parks its
-    // output only once the hold gate is open.
+    // The pump is enabled once the divider runs, and the hold gate closes a
+    // period later. On opening, loop_closed falls first and cp_en a period
+    // later. The pump parks its output while disabled, which must never reach
+    // a closed hold gate.
     always_ff @(posedge ref_clk or negedge ref_rst_n)
         if (!ref_rst_n) begin
             pd          <= 1'b1;
@@ -185,8 +215,9 @@ module controller (
             locked      <= 1'b0;
         end else begin
             pd          <= state == OFF;
-            loop_closed <= state == ACQUIRE || state == SETTLE;
-            cp_en       <= state == ACQUIRE || state == SETTLE || (state == OPEN && count == '0);
+            loop_closed <= (state == ACQUIRE || state == SETTLE) && cp_en;
+            cp_en       <= ((state == ACQUIRE || state == SETTLE) && running)
+                           || (state == OPEN && count == '0);
             mute        <= state != RECEIVE;
             locked      <= state == SETTLE || state == OPEN || state == RECEIVE;
         end

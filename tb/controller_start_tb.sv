@@ -122,15 +122,38 @@ module controller_start_tb;
 
     always @(posedge clk_i) clk_count++;
 
+    // the first edge after a start ends the wait for the reference, not a period
+    bit div_waiting = 1'b1;
+
     always @(posedge div) begin
-        if (clk_count != 0) begin
+        if (div_waiting)
+            div_waiting = 1'b0;
+        else if (clk_count != 0) begin
             div_periods++;
             if (clk_count != 4) div_wrong++;
         end
         clk_count = 0;
     end
 
-    always @(negedge pd) clk_count = 0;
+    always @(negedge pd) begin
+        clk_count = 0;
+        div_waiting = 1'b1;
+    end
+
+    // first divider edge against the next reference edge
+    realtime first_div = -1.0;
+    realtime div_lead = -1.0;
+
+    always @(negedge pd) begin
+        first_div = -1.0;
+        div_lead = -1.0;
+    end
+
+    always @(posedge div)
+        if (first_div < 0) first_div = $realtime;
+
+    always @(posedge ref_clk)
+        if (first_div >= 0 && div_lead < 0) div_lead = $realtime - first_div;
 
     task automatic expect_outputs(input string when, input logic [4:0] want);
         logic [4:0] now;
@@ -172,8 +195,11 @@ module controller_start_tb;
         for (int i = 0; i < 8 && pd !== 1'b0; i++) next_period();
         check("periods from en to pd low", fall[PD] - start, 4);
         check("prescaler edges while pd was high", clk_edges_in_off, 0);
-        check("loop_closed rises with pd low", rise[LOOP] - start, 4);
-        check("cp_en rises with pd low", rise[CP] - start, 4);
+        expect_outputs("acquire, pump off until the divider runs", 5'b00010);
+        for (int i = 0; i < 20 && loop_closed !== 1'b1; i++) next_period();
+        check("loop_closed rises after cp_en by", rise[LOOP] - rise[CP], 1);
+        check("first divider edge leads the reference by under a cycle",
+              div_lead >= 0 && div_lead < 4 * CLK_QUARTER, 1);
         expect_outputs("acquire", 5'b01110);
 
         // acquire with long pulses, a gap, and one stray pulse

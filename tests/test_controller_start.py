@@ -53,6 +53,8 @@ def test_sequence_checked(log):
     for line in ("ok   periods from en to pd low: 4",
                  "ok   prescaler edges while pd was high: 0",
                  "ok   cp_en falls after loop_closed by: 1",
+                 "ok   loop_closed rises after cp_en by: 1",
+                 "ok   first divider edge leads the reference by under a cycle: 1",
                  "ok   guard periods before unmute: 8",
                  "ok   periods from a pulse in settle to acquire: 4",
                  "ok   receive after long pulses"):

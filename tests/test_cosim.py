@@ -13,7 +13,7 @@ DECK = ROOT / "tests" / "cases" / "controller_cosim.sp"
 VDD = 1.2
 F_CLK = 1 / 3.07692e-9
 T_REF = 12.3077e-9
-STOP = 700e-9
+STOP = 800e-9
 
 
 def tool(name):
@@ -80,9 +80,9 @@ def test_sequence_through_the_bridges(waves):
     (cp_falls,) = edges(waves, "cp_en", rising=False)
     (locked_rises,) = edges(waves, "locked", rising=True)
 
-    assert abs(loop_rises - pd_falls) < 0.2e-9
-    assert abs(cp_rises - pd_falls) < 0.2e-9
-    assert locked_rises - pd_falls == pytest.approx(16 * T_REF, abs=0.5e-9)
+    assert 2 * T_REF - 0.5e-9 < cp_rises - pd_falls < 4 * T_REF + 0.5e-9
+    assert loop_rises - cp_rises == pytest.approx(T_REF, abs=0.5e-9)
+    assert locked_rises - loop_rises == pytest.approx(17 * T_REF, abs=0.5e-9)
     assert loop_falls - locked_rises == pytest.approx(32 * T_REF, abs=0.5e-9)
     assert cp_falls - loop_falls == pytest.approx(T_REF, abs=0.5e-9)
 

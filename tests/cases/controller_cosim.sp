@@ -59,7 +59,7 @@ cvalid data_valid 0 5f
 
 .save v(en) v(div) v(loop_closed) v(cp_en) v(mute) v(pd) v(locked) v(data) v(data_valid)
 .control
-tran 1n 700n
+tran 1n 800n
 set wr_singlescale
 set wr_vecnames
 wrdata controller_cosim.data v(en) v(div) v(loop_closed) v(cp_en) v(mute) v(pd) v(locked) v(data) v(data_valid)
