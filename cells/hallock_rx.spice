@@ -1,0 +1,83 @@
+* hallock receiver core
+* the coil and the input match are outside, on tank_p/tank_n and in_p/in_n
+.subckt hallock_rx in_p in_n tank_p tank_n ref en rst_n bit_tick settle0 settle1 band0 band1
++ ibias locked data data_valid vdd vss
+
+* bias
+xbias ibias pd_a vb_lna vb_vco vb_tank vb_div vb_cp vdd vss bias
+
+* receive path
+xlna in_p in_n inj_p inj_n mute_a en_a vb_lna vdd vss lna
+xcore tank_p tank_n inj_p inj_n en_a vb_vco vdd vss vco_core
+xtank tank_p tank_n vctrl band0_a band1_a vb_tank vss vco_tank
+
+* prescaler tap, biased at the first stage's output common mode
+xcpre_p tank_p pre_clk_p cap_cmim w=8.1u l=8.1u
+xcpre_n tank_n pre_clk_n cap_cmim w=8.1u l=8.1u
+xrpre_p pre_clk_p pre_cm vss rppd w=0.5u l=20u
+xrpre_n pre_clk_n pre_cm vss rppd w=0.5u l=20u
+xrcm_p pre_q1_p pre_cm vss rppd w=0.5u l=40u
+xrcm_n pre_q1_n pre_cm vss rppd w=0.5u l=40u
+
+* prescaler, divide by 16, tails scaled down the chain
+xpre1 pre_clk_p pre_clk_n pre_c2_p pre_c2_n pre_q1_p pre_q1_n en_a vb_div vdd vss cml_div2 k=11
+xpre2 pre_c2_p pre_c2_n pre_c3_p pre_c3_n pre_q2_p pre_q2_n en_a vb_div vdd vss cml_div2 k=8
+xpre3 pre_c3_p pre_c3_n pre_c4_p pre_c4_n pre_q3_p pre_q3_n en_a vb_div vdd vss cml_div2 k=6
+xpre4 pre_c4_p pre_c4_n pre_i_p pre_i_n pre_q_p pre_q_n en_a vb_div vdd vss cml_div2 k=4
+xconv_i pre_i_p pre_i_n clk_i_a en_a vdd vss cml2cmos
+xconv_q pre_q_p pre_q_n clk_q_a en_a vdd vss cml2cmos
+
+* phase detector, pump and hold
+xpfd ref_a fb_a up_a dn_a en_a vdd vss pfd
+xcp up_a dn_a cp_out cp_en_a vb_cp vdd vss cp
+xhold cp_out vctrl close_a close_b_a vdd vss hold
+
+* pins and analog signals into the logic, each read at a kit buffer
+xin_ref ref_a ref vdd vss sg13g2_buf_1
+xin_clk_i clk_i_b clk_i_a vdd vss sg13g2_buf_1
+xin_clk_q clk_q_b clk_q_a vdd vss sg13g2_buf_1
+xin_up up_b up_a vdd vss sg13g2_buf_1
+xin_dn dn_b dn_a vdd vss sg13g2_buf_1
+xin_en en_b en vdd vss sg13g2_buf_1
+xin_rst rst_b rst_n vdd vss sg13g2_buf_1
+xin_tick tick_b bit_tick vdd vss sg13g2_buf_1
+xin_s1 settle1_b settle1 vdd vss sg13g2_buf_1
+xin_s0 settle0_b settle0 vdd vss sg13g2_buf_1
+xin_b0 band0_a band0 vdd vss sg13g2_buf_1
+xin_b1 band1_a band1 vdd vss sg13g2_buf_1
+
+* controller, co-simulated
+* the bridges switch at mid-supply with in_low equal to in_high, so that no edge passes through x
+abridge_in [clk_i_b clk_q_b ref_a up_b dn_b en_b rst_b tick_b settle1_b settle0_b]
++ [d_clk_i d_clk_q d_ref d_up d_dn d_en d_rst_n d_tick d_settle1 d_settle0] to_logic
+actl [d_clk_i d_clk_q d_ref d_up d_dn d_en d_rst_n d_tick d_settle1 d_settle0]
++ [d_div d_loop_closed d_cp_en d_mute d_pd d_locked d_data d_data_valid] controller
+abridge_out [d_div d_loop_closed d_cp_en d_mute d_pd d_locked d_data d_data_valid]
++ [l_div l_loop_closed l_cp_en l_mute l_pd l_locked l_data l_data_valid] to_analog
+.model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+.model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=50p t_fall=50p
+.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/controller_cosim"]
+
+* logic outputs into the analog blocks, each through a kit cell
+xout_div fb_a l_div vdd vss sg13g2_buf_1
+xout_close close_a l_loop_closed vdd vss sg13g2_buf_1
+xout_close_b close_b_a l_loop_closed vdd vss sg13g2_inv_1
+xout_cp cp_en_a l_cp_en vdd vss sg13g2_buf_1
+xout_mute mute_a l_mute vdd vss sg13g2_buf_4
+xout_pd pd_a l_pd vdd vss sg13g2_buf_1
+xout_en en_a l_pd vdd vss sg13g2_inv_4
+xout_locked locked l_locked vdd vss sg13g2_buf_1
+xout_data data l_data vdd vss sg13g2_buf_1
+xout_valid data_valid l_data_valid vdd vss sg13g2_buf_1
+
+* estimated wire loads of the top-level routes
+cw_inj_p inj_p vss 10f
+cw_inj_n inj_n vss 10f
+cw_pre_p pre_clk_p vss 5f
+cw_pre_n pre_clk_n vss 5f
+cw_vctrl vctrl vss 10f
+cw_cp cp_out vss 5f
+cw_en en_a vss 20f
+cw_fb fb_a vss 5f
+cw_ref ref_a vss 5f
+.ends hallock_rx
