@@ -5,10 +5,12 @@ wc: whole circuit, preset near lock, locked and opened by the controller, four f
 .include models/coil.spice
 
 .param band0=0 band1=1 vctrl_preset=0.55
-.param fc=5.2e9 fdev=1e6 tsym=250n t_sym0=1000n t_store=600n
-.param vs=5.03m tstep=3p noise_sigma=1.1u
+.param fc=5.2e9 fdev=1e6 tsym=250n t_sym0=900n t_store=600n
+.param vs=5.03m tstep=5p noise_sigma=1.9u noise_interval=50p
 .param tstop={t_sym0 + 4 * tsym + 2n}
-.options method=gear reltol=1e-4
+* trapezoidal at a fixed 5 ps ceiling: the loop locks the VCO at the step's own numerical frequency,
+* and reltol 1e-3 keeps the 1.9 us record near 80 CPU minutes
+.options method=trap reltol=1e-3
 
 * supply, 50 mV of 20 MHz ripple with 1 ns edges
 vdd vdd 0 pulse({vdd - 0.025} {vdd + 0.025} 0 1n 1n 24n 50n)
@@ -42,7 +44,8 @@ xmatch src_p src_n in_p in_n match
 * core, coil and start-up noise
 x1 in_p in_n tank_p tank_n ref en rst_n tick settle0 settle1 band0 band1 ib locked data valid vdd 0 hallock_rx
 xcoil tank_p tank_n coil
-itrn tank_p tank_n dc 0 trrandom(2 100p 0 {noise_sigma})
+* sized to the tank's thermal noise from .noise, as in benches/vco_free.sp
+itrn tank_p tank_n dc 0 trrandom(2 {noise_interval} 0 {noise_sigma} 0)
 
 * loop filter preset, both capacitors at one voltage
 .ic v(x1.vctrl)={vctrl_preset} v(x1.xhold.c1_top)={vctrl_preset}

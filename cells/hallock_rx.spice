@@ -9,7 +9,7 @@ xbias ibias pd_a vb_lna vb_vco vb_tank vb_div vb_cp vdd vss bias
 * receive path
 xlna in_p in_n inj_p inj_n mute_a en_a vb_lna vdd vss lna
 xcore tank_p tank_n inj_p inj_n en_a vb_vco vdd vss vco_core
-xtank tank_p tank_n vctrl band0_a band1_a vb_tank vss vco_tank
+xtank tank_p tank_n vctrl band0 band1 vb_tank vss vco_tank
 
 * prescaler tap, biased at the first stage's output common mode
 xcpre_p tank_p pre_clk_p cap_cmim w=8.1u l=8.1u
@@ -43,8 +43,6 @@ xin_rst rst_b rst_n vdd vss sg13g2_buf_1
 xin_tick tick_b bit_tick vdd vss sg13g2_buf_1
 xin_s1 settle1_b settle1 vdd vss sg13g2_buf_1
 xin_s0 settle0_b settle0 vdd vss sg13g2_buf_1
-xin_b0 band0_a band0 vdd vss sg13g2_buf_1
-xin_b1 band1_a band1 vdd vss sg13g2_buf_1
 
 * controller, co-simulated
 * the bridges switch at mid-supply with in_low equal to in_high, so that no edge passes through x

@@ -34,6 +34,10 @@ class Corner:
                 raise SystemExit(f"{path}: missing")
 
     def compose(self, deck, params=None):
+        """The deck with the corner's header and cells; params are .param overrides,
+        except "options", which replaces the deck's .options line."""
+        params = dict(params or {})
+        options = params.pop("options", None)
         lines = (ROOT / deck).read_text().splitlines()
         body = [
             lines[0],
@@ -42,13 +46,12 @@ class Corner:
             f".include {spice.STDCELL}",
         ]
         for line in lines[1:]:
-            match = re.match(r"^\s*\.include\s+(\S+)", line, re.IGNORECASE)
-            if match and not os.path.isabs(match.group(1)):
-                line = f".include {ROOT / match.group(1)}"
             if line.strip().lower() == ".end":
                 break
-            body.append(line)
-        for name, value in (params or {}).items():
+            if options is not None and line.strip().lower().startswith(".options"):
+                line = f".options {options}"
+            body.extend(inline(line))
+        for name, value in params.items():
             body.append(f".param {name}={value}")
         body.append(".end")
         return "\n".join(body) + "\n"
@@ -58,6 +61,21 @@ class Corner:
         folder = self.folder / name
         log = spice.run(self.compose(deck, params), folder, name="run", timeout=timeout)
         return log, folder
+
+
+def inline(line):
+    """A project include is written out in place, as signoff does for decks, so
+    that $ROOT in it reaches the d_cosim model; kit includes stay as they are."""
+    match = re.match(r"^\s*\.include\s+(\S+)", line, re.IGNORECASE)
+    if not match or os.path.isabs(match.group(1)):
+        return [line]
+    path = ROOT / match.group(1)
+    if not path.is_file():
+        raise SystemExit(f"{path}: missing")
+    lines = [f"* {match.group(1)}"]
+    for inner in path.read_text().splitlines():
+        lines.extend(inline(inner))
+    return lines
 
 
 def figures(log):

@@ -15,7 +15,9 @@ F_DEVIATION = 1e6
 SYMBOL = 250e-9
 LAST = 150e-9
 SYMBOLS = (1, -1, 1, -1)
-STEP = 3e-12
+STEP = 5e-12
+# the whole-circuit deck's integration, which the free-running search must share
+OPTIONS = "method=trap reltol=1e-3"
 GUARD_SETTLE = 5e-9
 
 
@@ -79,14 +81,15 @@ def main():
     from hallock import preset
 
     corner = bench.Corner()
-    choice = preset.search(corner, F_CARRIER, STEP)
-    t_sym0 = 1000e-9
+    choice = preset.search(corner, F_CARRIER, STEP, params={"options": OPTIONS})
+    t_sym0 = 900e-9
     params = {
         "band0": choice.band & 1,
         "band1": choice.band >> 1,
         "vctrl_preset": f"{choice.vctrl:.6f}",
         "tstep": f"{STEP * 1e12:g}p",
         "t_sym0": f"{t_sym0 * 1e9:g}n",
+        "options": OPTIONS,
     }
     log, folder = corner.run("benches/wc.sp", "wc", params)
     figures = measure(freq.load(folder / "wc.dat"), t_sym0, corner.vdd)
