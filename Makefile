@@ -1,7 +1,10 @@
 PYTHON ?= python3
 IVERILOG ?= iverilog
+SIGNOFF ?= signoff
 
-.PHONY: rtl tables test
+.PHONY: all rtl tables test wc
+
+all: rtl
 
 rtl: build/rtl/controller_cosim
 
@@ -13,5 +16,10 @@ build/rtl/controller_cosim: rtl/controller_cosim.sv rtl/controller.sv
 tables:
 	$(PYTHON) -m hallock.tables
 
-test:
+# the whole circuit at the typical corner
+wc: rtl
+	$(SIGNOFF) sim signoff/hallock.toml wc --corner tt
+
+test: rtl
 	$(PYTHON) -m pytest
+	$(SIGNOFF) run signoff/hallock.toml

@@ -6,11 +6,11 @@ wc: whole circuit, preset near lock, locked and opened by the controller, four f
 
 .param band0=0 band1=1 vctrl_preset=0.55
 .param fc=5.2e9 fdev=1e6 tsym=250n t_sym0=900n t_store=600n
-.param vs=5.03m tstep=5p noise_sigma=1.9u noise_interval=50p
+.param vs=5.03m tstep=8p noise_sigma=1.9u noise_interval=50p
 .param tstop={t_sym0 + 4 * tsym + 2n}
-* trapezoidal at a fixed 5 ps ceiling: the loop locks the VCO at the step's own numerical frequency,
-* and reltol 1e-3 keeps the 1.9 us record near 80 CPU minutes
-.options method=trap reltol=1e-3
+* trapezoidal with an 8 ps ceiling: the loop locks the VCO at the run's own numerical frequency,
+* and reltol 1e-3 with klu keeps the 1.9 us record near an hour of CPU
+.options method=trap reltol=1e-3 klu
 
 * supply, 50 mV of 20 MHz ripple with 1 ns edges
 vdd vdd 0 pulse({vdd - 0.025} {vdd + 0.025} 0 1n 1n 24n 50n)

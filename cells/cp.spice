@@ -1,40 +1,50 @@
-* current-steering charge pump: each current goes to out or to the dump, never off
-* while en is low the output is parked at the dump level, so the hold gate opens onto no step
+* current-steering charge pump, 50 uA each way
+* idle current flows to a dump node held near mid-supply by a diode pair;
+* with en low both currents go to the dump and out is parked on it
 .subckt cp up dn out en vbias vdd vss
 
-* bias, 25 uA from the bias block into a 2u/0.5u diode, both currents 2:1 from it
-xmbias vbias vbias vss vss sg13_lv_nmos w=2u l=0.5u
-xmsink sink vbias vss vss sg13_lv_nmos w=4u l=0.5u
-xmpref pgate vbias vss vss sg13_lv_nmos w=4u l=0.5u
-xmpdio pgate pgate vdd vdd sg13_lv_pmos w=8u l=0.5u
-xmsource source pgate vdd vdd sg13_lv_pmos w=8u l=0.5u
-xcpg pgate vdd cap_cmim w=6u l=6u
+* gating and switch drives
+xmi_n en_b en vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmi_p en_b en vdd vdd sg13_lv_pmos w=1u l=0.13u
+xgu_n1 up_nand up gu_m vss sg13_lv_nmos w=1u l=0.13u
+xgu_n2 gu_m en vss vss sg13_lv_nmos w=1u l=0.13u
+xgu_p1 up_nand up vdd vdd sg13_lv_pmos w=1u l=0.13u
+xgu_p2 up_nand en vdd vdd sg13_lv_pmos w=1u l=0.13u
+xiu_n up_on up_nand vss vss sg13_lv_nmos w=0.5u l=0.13u
+xiu_p up_on up_nand vdd vdd sg13_lv_pmos w=1u l=0.13u
+xgd_n1 dn_nand dn gd_m vss sg13_lv_nmos w=1u l=0.13u
+xgd_n2 gd_m en vss vss sg13_lv_nmos w=1u l=0.13u
+xgd_p1 dn_nand dn vdd vdd sg13_lv_pmos w=1u l=0.13u
+xgd_p2 dn_nand en vdd vdd sg13_lv_pmos w=1u l=0.13u
+xid_n dn_on dn_nand vss vss sg13_lv_nmos w=0.5u l=0.13u
+xid_p dn_on dn_nand vdd vdd sg13_lv_pmos w=1u l=0.13u
 
-* switch drives
-xmupn up_b up vss vss sg13_lv_nmos w=0.5u l=0.13u
-xmupp up_b up vdd vdd sg13_lv_pmos w=1u l=0.13u
-xmdnn dn_b dn vss vss sg13_lv_nmos w=0.5u l=0.13u
-xmdnp dn_b dn vdd vdd sg13_lv_pmos w=1u l=0.13u
-xmenn en_b en vss vss sg13_lv_nmos w=0.5u l=0.13u
-xmenp en_b en vdd vdd sg13_lv_pmos w=1u l=0.13u
+* mirrors, 3u/1u nmos and 2.5u/0.5u pmos fingers near 2 uA/um for a low vdsat;
+* finger counts set 50 uA at mid-range, where the outputs see more vds than the diodes
+xnb vbias vbias vss vss sg13_lv_nmos w=15u l=1u ng=5
+xnr pref vbias vss vss sg13_lv_nmos w=15u l=1u ng=5
+xpr pref pref vdd vdd sg13_lv_pmos w=15u l=0.5u ng=6
+xnsink sink vbias vss vss sg13_lv_nmos w=30u l=1u ng=10
+xpsrc source pref vdd vdd sg13_lv_pmos w=25u l=0.5u ng=10
 
-* steering pairs, 2 um switches drop about 50 mV at 50 uA
-xmsu out up_b source vdd sg13_lv_pmos w=2u l=0.13u
-xmsud dump up source vdd sg13_lv_pmos w=2u l=0.13u
-xmsd out dn sink vss sg13_lv_nmos w=1u l=0.13u
-xmsdd dump dn_b sink vss sg13_lv_nmos w=1u l=0.13u
+* steering switches
+xsu_out out up_nand source vdd sg13_lv_pmos w=4u l=0.13u
+xsu_dump dump up_on source vdd sg13_lv_pmos w=4u l=0.13u
+xsd_out out dn_on sink vss sg13_lv_nmos w=2u l=0.13u
+xsd_dump dump dn_nand sink vss sg13_lv_nmos w=2u l=0.13u
 
-* dump held near mid-supply by a diode pair that can take the whole 50 uA either way
-xmdn dump dump vss vss sg13_lv_nmos w=4u l=0.26u
-xmdp dump dump vdd vdd sg13_lv_pmos w=10u l=0.26u
+* dump node: diode pair near mid-supply, long channels for a small standing current
+xdp dump dump vdd vdd sg13_lv_pmos w=3u l=2u
+xdn dump dump vss vss sg13_lv_nmos w=1u l=2u
+xcdump dump vss cap_cmim w=20u l=20u
 
-* output parked at the dump while disabled
-xmpkn out en_b dump vss sg13_lv_nmos w=1u l=0.13u
-xmpkp out en dump vdd sg13_lv_pmos w=2u l=0.13u
+* park out on the dump while the loop is open
+xpk_n out en_b dump vss sg13_lv_nmos w=1u l=0.13u
+xpk_p out en dump vdd sg13_lv_pmos w=1u l=0.13u
 
 * estimated wire loads
 cw_out out vss 5f
-cw_dump dump vss 5f
-cw_source source vss 2f
-cw_sink sink vss 2f
+cw_src source vss 2f
+cw_snk sink vss 2f
+cw_dump dump vss 3f
 .ends cp

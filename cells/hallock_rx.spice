@@ -32,31 +32,28 @@ xpfd ref_a fb_a up_a dn_a en_a vdd vss pfd
 xcp up_a dn_a cp_out cp_en_a vb_cp vdd vss cp
 xhold cp_out vctrl close_a close_b_a vdd vss hold
 
-* pins and analog signals into the logic, each read at a kit buffer
+* analog signals into the logic, each read at a kit buffer
+* en, rst_n, bit_tick and settle come from the sensor's logic and reach the controller directly
 xin_ref ref_a ref vdd vss sg13g2_buf_1
 xin_clk_i clk_i_b clk_i_a vdd vss sg13g2_buf_1
 xin_clk_q clk_q_b clk_q_a vdd vss sg13g2_buf_1
 xin_up up_b up_a vdd vss sg13g2_buf_1
 xin_dn dn_b dn_a vdd vss sg13g2_buf_1
-xin_en en_b en vdd vss sg13g2_buf_1
-xin_rst rst_b rst_n vdd vss sg13g2_buf_1
-xin_tick tick_b bit_tick vdd vss sg13g2_buf_1
-xin_s1 settle1_b settle1 vdd vss sg13g2_buf_1
-xin_s0 settle0_b settle0 vdd vss sg13g2_buf_1
 
 * controller, co-simulated
 * the bridges switch at mid-supply with in_low equal to in_high, so that no edge passes through x
-abridge_in [clk_i_b clk_q_b ref_a up_b dn_b en_b rst_b tick_b settle1_b settle0_b]
+abridge_in [clk_i_b clk_q_b ref_a up_b dn_b en rst_n bit_tick settle1 settle0]
 + [d_clk_i d_clk_q d_ref d_up d_dn d_en d_rst_n d_tick d_settle1 d_settle0] to_logic
 actl [d_clk_i d_clk_q d_ref d_up d_dn d_en d_rst_n d_tick d_settle1 d_settle0]
 + [d_div d_loop_closed d_cp_en d_mute d_pd d_locked d_data d_data_valid] controller
 abridge_out [d_div d_loop_closed d_cp_en d_mute d_pd d_locked d_data d_data_valid]
-+ [l_div l_loop_closed l_cp_en l_mute l_pd l_locked l_data l_data_valid] to_analog
++ [l_div l_loop_closed l_cp_en l_mute l_pd locked data data_valid] to_analog
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=50p t_fall=50p
 .model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/controller_cosim"]
 
 * logic outputs into the analog blocks, each through a kit cell
+* locked, data and data_valid go to the sensor's logic and leave through the bridge alone
 xout_div fb_a l_div vdd vss sg13g2_buf_1
 xout_close close_a l_loop_closed vdd vss sg13g2_buf_1
 xout_close_b close_b_a l_loop_closed vdd vss sg13g2_inv_1
@@ -64,9 +61,6 @@ xout_cp cp_en_a l_cp_en vdd vss sg13g2_buf_1
 xout_mute mute_a l_mute vdd vss sg13g2_buf_4
 xout_pd pd_a l_pd vdd vss sg13g2_buf_1
 xout_en en_a l_pd vdd vss sg13g2_inv_4
-xout_locked locked l_locked vdd vss sg13g2_buf_1
-xout_data data l_data vdd vss sg13g2_buf_1
-xout_valid data_valid l_data_valid vdd vss sg13g2_buf_1
 
 * estimated wire loads of the top-level routes
 cw_inj_p inj_p vss 10f

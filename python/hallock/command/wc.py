@@ -15,9 +15,9 @@ F_DEVIATION = 1e6
 SYMBOL = 250e-9
 LAST = 150e-9
 SYMBOLS = (1, -1, 1, -1)
-STEP = 5e-12
-# the whole-circuit deck's integration, which the free-running search must share
-OPTIONS = "method=trap reltol=1e-3"
+STEP = 8e-12
+# the whole-circuit deck's integration, which the free-running search shares
+OPTIONS = "method=trap reltol=1e-3 klu"
 GUARD_SETTLE = 5e-9
 
 

@@ -1,0 +1,84 @@
+loop-opening step: vco with its loads, charge pump and hold opened in the controller's order
+.include models/coil.spice
+.include models/match.spice
+
+.param band0=0 band1=0 vctrl_preset=0.55
+.param t_open=180n t_ref=12.3077n
+.param tstep=3p tstop=280n tsave=0
+.param noise_sigma=1.9u noise_interval=50p
+.options method=gear
+
+* supply and bias current
+vdd vdd 0 {vdd}
+ibias 0 ib dc 20u
+
+* static pins from bench sources through 1 kohm, lna biased and muted
+vpd pd_src 0 0
+ven en_src 0 {vdd}
+vmute mute_src 0 {vdd}
+vb0 b0_src 0 {band0 * vdd}
+vb1 b1_src 0 {band1 * vdd}
+rpd pd_src pd 1k
+ren en_src en 1k
+rmute mute_src mute 1k
+rb0 b0_src band0 1k
+rb1 b1_src band1 1k
+
+* controller edges through kit cells: loop_closed falls at t_open, cp_en one reference period later
+vloop loop_src 0 pwl(0 {vdd} {t_open} {vdd} {t_open + 50p} 0)
+vcpen cp_en_src 0 pwl(0 {vdd} {t_open + t_ref} {vdd} {t_open + t_ref + 50p} 0)
+rloop loop_src loop_closed 50
+rcpen cp_en_src cp_en_pin 50
+xclose close loop_closed vdd 0 sg13g2_buf_1
+xclose_b close_b loop_closed vdd 0 sg13g2_inv_1
+xcpen cp_en cp_en_pin vdd 0 sg13g2_buf_1
+
+* pump commands held low by a kit cell with its input at ground
+xlow low 0 vdd 0 sg13g2_buf_1
+
+* idle 100 ohm source into the match
+rsrc_p src_p 0 50
+rsrc_n src_n 0 50
+xmatch src_p src_n in_p in_n match
+
+* blocks
+xbias ib pd vb_lna vb_vco vb_tank vb_div vb_cp vdd 0 bias
+xlna in_p in_n inj_p inj_n mute en vb_lna vdd 0 lna
+xcore tank_p tank_n inj_p inj_n en vb_vco vdd 0 vco_core
+xtank tank_p tank_n vctrl band0 band1 vb_tank 0 vco_tank
+xcoil tank_p tank_n coil
+xcp low low cp_out cp_en vb_cp vdd 0 cp
+xhold cp_out vctrl close close_b vdd 0 hold
+
+* prescaler front end and first stage, as in the top netlist
+xcpre_p tank_p pre_clk_p cap_cmim w=8.1u l=8.1u
+xcpre_n tank_n pre_clk_n cap_cmim w=8.1u l=8.1u
+xrpre_p pre_clk_p pre_cm 0 rppd w=0.5u l=20u
+xrpre_n pre_clk_n pre_cm 0 rppd w=0.5u l=20u
+xrcm_p pre_q1_p pre_cm 0 rppd w=0.5u l=40u
+xrcm_n pre_q1_n pre_cm 0 rppd w=0.5u l=40u
+xpre1 pre_clk_p pre_clk_n pre_c2_p pre_c2_n pre_q1_p pre_q1_n en vb_div vdd 0 cml_div2 k=11
+
+* top-level wire loads, as in the top netlist
+cw_inj_p inj_p 0 10f
+cw_inj_n inj_n 0 10f
+cw_pre_p pre_clk_p 0 5f
+cw_pre_n pre_clk_n 0 5f
+cw_vctrl vctrl 0 10f
+cw_cp cp_out 0 5f
+
+* start-up noise across the tank, sized as in vco_free.sp
+itrn tank_p tank_n dc 0 trrandom(2 {noise_interval} 0 {noise_sigma} 0)
+
+* loop filter preset, both capacitors at one voltage
+.ic v(vctrl)={vctrl_preset} v(xhold.c1_top)={vctrl_preset}
+
+.save v(tank_p) v(tank_n) v(vctrl) v(close) v(cp_en)
+.tran {tstep} {tstop} {tsave} {tstep}
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata tank.dat v(tank_p) v(tank_n) v(vctrl) v(close) v(cp_en)
+.endc
+.end

@@ -1,0 +1,73 @@
+vco free-running with its loads: bias, core, tank, coil, muted lna and the first prescaler stage
+.include models/coil.spice
+.include models/match.spice
+
+.param band0=0 band1=0 vctrl=0.55
+.param tstep=3p tstop=12n tsave=0
+.param noise_sigma=1.9u noise_interval=50p
+.options method=gear
+
+* supply and bias current
+vdd vdd 0 {vdd}
+ibias 0 ib dc 20u
+
+* static pins from bench sources through 1 kohm
+* kit buffers would only hold these levels here, and they took a quarter of the run time
+vpd pd_src 0 0
+ven en_src 0 {vdd}
+vmute mute_src 0 {vdd}
+vb0 b0_src 0 {band0 * vdd}
+vb1 b1_src 0 {band1 * vdd}
+rpd pd_src pd 1k
+ren en_src en 1k
+rmute mute_src mute 1k
+rb0 b0_src band0 1k
+rb1 b1_src band1 1k
+
+* control voltage through a resistance, with the loop filter's c2
+vctrl vctrl_src 0 {vctrl}
+rctrl vctrl_src vctrl 1k
+cctrl vctrl 0 0.6p
+
+* idle 100 ohm source into the match
+rsrc_p src_p 0 50
+rsrc_n src_n 0 50
+xmatch src_p src_n in_p in_n match
+
+* blocks
+xbias ib pd vb_lna vb_vco vb_tank vb_div vb_cp vdd 0 bias
+xlna in_p in_n inj_p inj_n mute en vb_lna vdd 0 lna
+xcore tank_p tank_n inj_p inj_n en vb_vco vdd 0 vco_core
+xtank tank_p tank_n vctrl band0 band1 vb_tank 0 vco_tank
+xcoil tank_p tank_n coil
+
+* prescaler front end and first stage, as in the top netlist
+xcpre_p tank_p pre_clk_p cap_cmim w=8.1u l=8.1u
+xcpre_n tank_n pre_clk_n cap_cmim w=8.1u l=8.1u
+xrpre_p pre_clk_p pre_cm 0 rppd w=0.5u l=20u
+xrpre_n pre_clk_n pre_cm 0 rppd w=0.5u l=20u
+xrcm_p pre_q1_p pre_cm 0 rppd w=0.5u l=40u
+xrcm_n pre_q1_n pre_cm 0 rppd w=0.5u l=40u
+xpre1 pre_clk_p pre_clk_n pre_c2_p pre_c2_n pre_q1_p pre_q1_n en vb_div vdd 0 cml_div2 k=11
+
+* top-level wire loads, as in the top netlist
+cw_inj_p inj_p 0 10f
+cw_inj_n inj_n 0 10f
+cw_pre_p pre_clk_p 0 5f
+cw_pre_n pre_clk_n 0 5f
+cw_vctrl vctrl 0 10f
+
+* start-up noise across the tank
+* .noise of this circuit at its operating point puts 17 to 18 pA/rtHz across the tank at 5.2 GHz;
+* a gaussian held for T has the one-sided density 2 sigma^2 T sinc^2(pi f T), so 1.9 uA at 50 ps
+itrn tank_p tank_n dc 0 trrandom(2 {noise_interval} 0 {noise_sigma} 0)
+
+.save v(tank_p) v(tank_n)
+.tran {tstep} {tstop} {tsave} {tstep}
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata tank.dat v(tank_p) v(tank_n)
+.endc
+.end

@@ -1,0 +1,297 @@
+import math
+
+import numpy as np
+import pytest
+
+from hallock import freq, lock, preset
+from hallock.command import lockrange, step
+
+MHZ = 1e6
+
+
+def tuning(vctrl):
+    """A varactor-like tuning curve, rising and bending over, in Hz."""
+    return 5.0e9 + 0.45e9 * math.tanh(2.2 * (vctrl - 0.3))
+
+
+def counted(function):
+    calls = []
+
+    def measure(x):
+        calls.append(x)
+        return function(x)
+
+    return measure, calls
+
+
+# secant search
+
+def test_secant_solves_a_line_in_one_step():
+    measure, calls = counted(lambda x: 2e9 + 1e9 * x)
+    x, y = preset.secant(measure, 2.55e9, 0.2, 0.3, tolerance=1e3, count=4)
+    assert x == pytest.approx(0.55, abs=1e-9)
+    assert y == pytest.approx(2.55e9, abs=1e3)
+    assert len(calls) == 3
+
+
+@pytest.mark.parametrize("first, second", [(0.3, 0.5), (0.5, 0.3)])
+def test_secant_on_a_bent_curve_in_both_orders(first, second):
+    measure, calls = counted(tuning)
+    target = 5.2e9
+    x, y = preset.secant(measure, target, first, second, tolerance=1 * MHZ, count=8)
+    assert abs(y - target) <= 1 * MHZ
+    assert abs(tuning(x) - target) <= 1 * MHZ
+    expected = 0.3 + math.atanh(0.2 / 0.45) / 2.2
+    assert x == pytest.approx(expected, abs=2e-3)
+    assert len(calls) <= 8
+
+
+def test_secant_on_a_falling_curve():
+    measure, _ = counted(lambda x: tuning(1.0 - x))
+    x, y = preset.secant(measure, 5.2e9, 0.4, 0.6, tolerance=1 * MHZ, count=8)
+    assert abs(tuning(1.0 - x) - 5.2e9) <= 1 * MHZ
+
+
+def test_secant_returns_a_starting_point_already_in_tolerance():
+    measure, calls = counted(tuning)
+    x0 = 0.3 + math.atanh(0.2 / 0.45) / 2.2
+    x, _ = preset.secant(measure, 5.2e9, x0, 0.6, tolerance=1 * MHZ, count=4)
+    assert x == x0 and len(calls) == 1
+
+
+def test_secant_fails_when_the_count_runs_out():
+    measure, calls = counted(tuning)
+    with pytest.raises(preset.PresetError, match="no convergence"):
+        preset.secant(measure, 5.2e9, 0.0, 1.2, tolerance=1e3, count=3)
+    assert len(calls) == 3
+
+
+def test_secant_fails_for_a_target_out_of_range():
+    # the curve tops out near 5.45 GHz, so 5.6 GHz pins the step to the upper bound
+    measure, calls = counted(tuning)
+    with pytest.raises(preset.PresetError, match="out of reach"):
+        preset.secant(measure, 5.6e9, 0.5, 0.7, tolerance=1 * MHZ, count=10, low=0.0, high=1.2)
+    assert max(calls) <= 1.2
+
+
+def test_secant_fails_on_a_flat_or_broken_measure():
+    with pytest.raises(preset.PresetError):
+        preset.secant(lambda x: 5.1e9, 5.2e9, 0.3, 0.5, tolerance=1 * MHZ, count=5)
+    with pytest.raises(preset.PresetError):
+        preset.secant(lambda x: math.nan, 5.2e9, 0.3, 0.5, tolerance=1 * MHZ, count=5)
+
+
+def test_secant_rejects_bad_settings():
+    with pytest.raises(ValueError):
+        preset.secant(tuning, 5.2e9, 0.3, 0.3, tolerance=1 * MHZ, count=5)
+    with pytest.raises(ValueError):
+        preset.secant(tuning, 5.2e9, 0.3, 0.5, tolerance=0, count=5)
+    with pytest.raises(ValueError):
+        preset.secant(tuning, 5.2e9, 0.3, 0.5, tolerance=1 * MHZ, count=1)
+
+
+# band pins and interpolation
+
+def test_pins_of_each_code():
+    assert preset.pins(0) == {"band0": 0, "band1": 0}
+    assert preset.pins(1) == {"band0": 1, "band1": 0}
+    assert preset.pins(2) == {"band0": 0, "band1": 1}
+    assert preset.pins(3) == {"band0": 1, "band1": 1}
+    with pytest.raises(ValueError):
+        preset.pins(4)
+
+
+def test_interpolation_between_the_ends():
+    assert preset.interpolate((5.0e9, 5.6e9), 5.2e9) == pytest.approx(0.45)
+    assert preset.interpolate((5.0e9, 5.6e9), 5.5e9) == pytest.approx(0.75)
+
+
+def test_interpolation_stays_in_the_control_range():
+    assert preset.interpolate((5.25e9, 5.6e9), 5.2e9) == pytest.approx(0.25)
+    assert preset.interpolate((5.0e9, 5.15e9), 5.2e9) == pytest.approx(0.85)
+
+
+def test_interpolation_fails_without_a_slope():
+    with pytest.raises(preset.PresetError):
+        preset.interpolate((5.2e9, 5.2e9), 5.2e9)
+    with pytest.raises(preset.PresetError):
+        preset.interpolate((math.nan, 5.4e9), 5.2e9)
+
+
+# lock-range arithmetic
+
+@pytest.mark.parametrize("phase, centre", [(0.25 + 1 / 12, 0.25), (-0.49, 0.51 - 1 / 12),
+                                           (0.1, 0.1 + 1 / 12)])
+def test_locked_side_from_its_phase_shift(phase, centre):
+    # a shift of 30 degrees at 5 MHz detuning means a 10 MHz range
+    assert lockrange.locked_range(5 * MHZ, phase, centre) == pytest.approx(10 * MHZ, rel=1e-6)
+    assert lockrange.locked_range(-5 * MHZ, phase, centre) == pytest.approx(10 * MHZ, rel=1e-6)
+
+
+def test_locked_side_at_the_edge_of_lock():
+    assert lockrange.locked_range(5 * MHZ, 0.35, 0.1) == pytest.approx(5 * MHZ)
+
+
+def test_locked_side_without_a_shift_fails():
+    with pytest.raises(ValueError):
+        lockrange.locked_range(5 * MHZ, 0.2, 0.2)
+
+
+def test_unlocked_side_from_its_beat():
+    assert lockrange.unlocked_range(5 * MHZ, 3 * MHZ) == pytest.approx(4 * MHZ)
+    assert lockrange.unlocked_range(-5 * MHZ, 4 * MHZ) == pytest.approx(3 * MHZ)
+    assert lockrange.unlocked_range(5 * MHZ, 5 * MHZ) == 0
+
+
+@pytest.mark.parametrize("beat", [5.5 * MHZ, -1 * MHZ, math.nan])
+def test_unlocked_side_with_an_impossible_beat_fails(beat):
+    with pytest.raises(ValueError):
+        lockrange.unlocked_range(5 * MHZ, beat)
+
+
+def adler_phase(detuning, lock_range, stop=1.2e-6, step=0.05e-9, start=0.0):
+    """Phase in cycles of an oscillator against its carrier, from Adler's equation."""
+    def rate(phase):
+        return detuning - lock_range * math.sin(2 * math.pi * phase)
+
+    t = np.arange(0, stop, step)
+    phase = np.empty_like(t)
+    phase[0] = start
+    for k in range(1, len(t)):
+        p = phase[k - 1]
+        k1 = rate(p)
+        k2 = rate(p + step * k1 / 2)
+        k3 = rate(p + step * k2 / 2)
+        k4 = rate(p + step * k3)
+        phase[k] = p + step * (k1 + 2 * k2 + 2 * k3 + k4) / 6
+    return t, phase
+
+
+@pytest.mark.parametrize("detuning", [5 * MHZ, -5 * MHZ])
+def test_beat_of_a_slipping_side_in_both_directions(detuning):
+    t, phase = adler_phase(detuning, 3 * MHZ)
+    beat = lockrange.beat_frequency(t, phase)
+    assert beat == pytest.approx(4 * MHZ, rel=2e-3)
+    assert lockrange.unlocked_range(detuning, beat) == pytest.approx(3 * MHZ, rel=5e-3)
+
+
+def test_beat_needs_a_whole_slip():
+    t, phase = adler_phase(5 * MHZ, 3 * MHZ, stop=150e-9)
+    with pytest.raises(ValueError):
+        lockrange.beat_frequency(t, phase)
+    with pytest.raises(ValueError):
+        lockrange.beat_frequency(t[:1], phase[:1])
+
+
+def test_judge_tells_locked_from_slipping():
+    # locked at 5 MHz inside an 8 MHz range: the phase settles at asin(5/8) from the centre
+    t, phase = adler_phase(5 * MHZ, 8 * MHZ, stop=400e-9)
+    late = t > 300e-9
+    found, state, shift = lockrange.judge(t[late], phase[late], 0.0, 5 * MHZ)
+    assert state == "locked"
+    assert shift == pytest.approx(math.asin(5 / 8) / (2 * math.pi), abs=1e-4)
+    assert found == pytest.approx(8 * MHZ, rel=1e-3)
+
+    t, phase = adler_phase(-5 * MHZ, 2 * MHZ)
+    found, state, _ = lockrange.judge(t, phase, 0.0, -5 * MHZ)
+    assert state == "slipping"
+    assert found == pytest.approx(2 * MHZ, rel=1e-2)
+
+
+def test_judge_refuses_a_phase_still_on_its_way():
+    t, phase = adler_phase(5 * MHZ, 5.5 * MHZ, stop=60e-9, start=-0.2)
+    with pytest.raises(lockrange.Unsettled):
+        lockrange.judge(t[t > 40e-9], phase[t > 40e-9], 0.0, 5 * MHZ)
+
+
+@pytest.mark.parametrize("plus, minus", [(6 * MHZ, 8 * MHZ), (8 * MHZ, 6 * MHZ)])
+def test_smaller_side_in_both_orders(plus, minus):
+    assert lockrange.smaller_side(plus, minus) == 6 * MHZ
+
+
+def test_locked_range_from_waveforms():
+    # tanks locked to their carriers, the detuned one 30 degrees late
+    f_free = 5.2e9
+    t = np.arange(0, 61e-9, 1e-12)
+    centre_wave = np.sin(2 * np.pi * f_free * t - 0.7)
+    f_carrier = f_free + 5 * MHZ
+    side_wave = np.sin(2 * np.pi * f_carrier * t - 0.7 - np.pi / 6)
+    centre = np.mean(lock.phase_against(t, centre_wave, f_free, 40e-9, 60e-9))
+    phase = lock.phase_against(t, side_wave, f_carrier, 40e-9, 60e-9)
+    times = freq.window(t, side_wave, 40e-9, 60e-9)
+    found, state, shift = lockrange.judge(times, phase, centre, 5 * MHZ)
+    assert state == "locked"
+    assert shift == pytest.approx(1 / 12, abs=1e-4)
+    assert found == pytest.approx(10 * MHZ, rel=1e-3)
+
+
+def test_slow_slip_in_a_short_window_is_sent_for_confirmation():
+    # 4.9 MHz against 5 MHz slips once a microsecond and lingers near a quarter cycle
+    t, phase = adler_phase(5 * MHZ, 4.9 * MHZ, stop=300e-9)
+    for start in np.arange(0, 280e-9, 20e-9):
+        part = (t >= start) & (t <= start + 20e-9)
+        try:
+            found, state, _ = lockrange.judge(t[part], phase[part], 0.0, 5 * MHZ)
+        except lockrange.Unsettled:
+            continue
+        assert state == "locked" and found < lockrange.CONFIRM
+
+
+def test_long_judge_uses_the_last_window():
+    t, phase = adler_phase(-5 * MHZ, 6 * MHZ, stop=400e-9, start=0.3)
+    found, state, shift = lockrange.judge(t, phase, 0.0, -5 * MHZ, final=300e-9)
+    assert state == "locked"
+    assert shift == pytest.approx(-math.asin(5 / 6) / (2 * math.pi), abs=2e-3)
+    assert found == pytest.approx(6 * MHZ, rel=1e-2)
+    with pytest.raises(lockrange.Unsettled):
+        lockrange.judge(t, phase, 0.0, -5 * MHZ)
+
+
+def test_shift_signs_follow_the_detuning():
+    lockrange.check_shifts({"plus": 0.1, "minus": -0.09})
+    with pytest.raises(ValueError):
+        lockrange.check_shifts({"plus": -0.1, "minus": 0.09})
+    with pytest.raises(ValueError):
+        lockrange.check_shifts({"plus": 0.1, "minus": 0.09})
+
+
+# loop-opening step
+
+def opening(step_hz, cp_delay=step.T_REF, stop=step.STOP, dt=2e-12):
+    """A tank that moves by step_hz at the hold opening, with the controller's two edges."""
+    t = np.arange(0, stop + dt / 2, dt)
+    f = np.where(t < step.T_OPEN, 5.2e9, 5.2e9 + step_hz)
+    phase = np.concatenate(([0.0], np.cumsum((f[1:] + f[:-1]) / 2 * np.diff(t))))
+    tank = 0.7 * np.sin(2 * np.pi * phase)
+
+    def falling(at):
+        return np.clip(1.2 * (1 - (t - at) / 50e-12), 0, 1.2)
+
+    return t, tank, falling(step.T_OPEN), falling(step.T_OPEN + cp_delay)
+
+
+@pytest.mark.parametrize("step_hz", [1.5 * MHZ, -1.5 * MHZ])
+def test_frequency_step_in_both_directions(step_hz):
+    t, tank, close, cp_en = opening(step_hz)
+    t_open, t_off = step.opening_edges(t, close, cp_en, 1.2)
+    assert t_open == pytest.approx(step.T_OPEN + 25e-12, abs=1e-12)
+    before, after = step.frequency_step(t, tank, t_open, t_off)
+    assert before == pytest.approx(5.2e9, abs=0.05 * MHZ)
+    assert after - before == pytest.approx(step_hz, abs=0.1 * MHZ)
+
+
+def test_edges_out_of_order_fail():
+    t, tank, close, cp_en = opening(1 * MHZ)
+    with pytest.raises(ValueError):
+        step.opening_edges(t, cp_en, close, 1.2)
+    t, tank, close, cp_en = opening(1 * MHZ, cp_delay=6e-9)
+    with pytest.raises(ValueError):
+        step.opening_edges(t, close, cp_en, 1.2)
+
+
+def test_step_needs_the_whole_after_window():
+    t, tank, close, cp_en = opening(1 * MHZ)
+    t_open, t_off = step.opening_edges(t, close, cp_en, 1.2)
+    short = t < t_off + step.SETTLE + step.WINDOW / 2
+    with pytest.raises(ValueError):
+        step.frequency_step(t[short], tank[short], t_open, t_off)
