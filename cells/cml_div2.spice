@@ -3,9 +3,12 @@
 .subckt cml_div2 clk_p clk_n i_p i_n q_p q_n en vbias vdd vss k=4
 
 * pair widths from the latch current
-* data and clock pairs at 10 uA/um each side when the clock is balanced (gm/id 13),
-* so latch loop gain gm/id * swing / 4 stays above 1.5 at every corner
+* latch and clock pairs at 10 uA/um a side with the clock balanced (gm/id 13), so the
+* latch's loop gain gm/id * swing / 4 stays above 1.5 at every corner
+* data pairs at twice that width: their gain sets the self-oscillation near 2.2 GHz loaded,
+* which lets the first stage divide 5.6 GHz from 200 mV at every corner
 .param wpair={0.625u*k}
+.param wdata={1.25u*k}
 * load for 0.5 V single-ended swing
 .param lload={(20000/k-60)/258.5*1u}
 
@@ -22,8 +25,8 @@ xcg tail_gate vss cap_cmim w=5u l=5u
 xm_tail m_tail tail_gate vss vss sg13_lv_nmos w={2u*k} l=0.5u ng={k}
 xm_ct m_data clk_p m_tail vss sg13_lv_nmos w={wpair} l=0.13u ng=2
 xm_ch m_latch clk_n m_tail vss sg13_lv_nmos w={wpair} l=0.13u ng=2
-xm_dp i_n q_n m_data vss sg13_lv_nmos w={wpair} l=0.13u ng=2
-xm_dn i_p q_p m_data vss sg13_lv_nmos w={wpair} l=0.13u ng=2
+xm_dp i_n q_n m_data vss sg13_lv_nmos w={wdata} l=0.13u ng=2
+xm_dn i_p q_p m_data vss sg13_lv_nmos w={wdata} l=0.13u ng=2
 xm_lp i_n i_p m_latch vss sg13_lv_nmos w={wpair} l=0.13u ng=2
 xm_ln i_p i_n m_latch vss sg13_lv_nmos w={wpair} l=0.13u ng=2
 xm_rp vdd i_p vss rppd w=1u l={lload}
@@ -33,8 +36,8 @@ xm_rn vdd i_n vss rppd w=1u l={lload}
 xs_tail s_tail tail_gate vss vss sg13_lv_nmos w={2u*k} l=0.5u ng={k}
 xs_ct s_data clk_n s_tail vss sg13_lv_nmos w={wpair} l=0.13u ng=2
 xs_ch s_latch clk_p s_tail vss sg13_lv_nmos w={wpair} l=0.13u ng=2
-xs_dp q_n i_p s_data vss sg13_lv_nmos w={wpair} l=0.13u ng=2
-xs_dn q_p i_n s_data vss sg13_lv_nmos w={wpair} l=0.13u ng=2
+xs_dp q_n i_p s_data vss sg13_lv_nmos w={wdata} l=0.13u ng=2
+xs_dn q_p i_n s_data vss sg13_lv_nmos w={wdata} l=0.13u ng=2
 xs_lp q_n q_p s_latch vss sg13_lv_nmos w={wpair} l=0.13u ng=2
 xs_ln q_p q_n s_latch vss sg13_lv_nmos w={wpair} l=0.13u ng=2
 xs_rp vdd q_p vss rppd w=1u l={lload}

@@ -33,8 +33,9 @@ def resonance(path):
     data = freq.load(path)
     f = data["frequency"]
     b_total = data["b_total"]
-    sign = np.sign(b_total)
-    index = np.nonzero(sign[:-1] != sign[1:])[0]
+    # signbit puts an exact zero on the positive side, so it ends one interval only
+    negative = np.signbit(b_total)
+    index = np.nonzero(negative[:-1] != negative[1:])[0]
     if len(index) == 0:
         return None
     if len(index) > 1:
@@ -92,7 +93,13 @@ def enable_time(folder, vdd):
     settled = float(np.median(peaks[late]))
     if settled < MIN_AMPLITUDE:
         raise ValueError(f"settled amplitude {settled:.3g} V: the oscillator did not start")
+    # a core that already runs while powered down has no start-up to time
+    before = times < falls[0]
+    if before.any() and np.max(peaks[before]) > 0.1 * settled:
+        raise ValueError("the tank oscillates before pd falls")
     reached = np.nonzero((peaks >= 0.9 * settled) & (times > falls[0]))[0]
+    if len(reached) == 0:
+        raise ValueError("the amplitude never reaches 90% of its settled value after pd falls")
     return times[reached[0]] - falls[0], settled
 
 
