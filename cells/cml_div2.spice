@@ -1,14 +1,16 @@
 * cml master-slave divide-by-2 with rppd loads
 * k sets the latch tail to k fingers of the 2u/0.5u bias diode (25k uA a latch)
-.subckt cml_div2 clk_p clk_n i_p i_n q_p q_n en vbias vdd vss k=4
+* data sets the data pairs' width against the latch pairs'
+.subckt cml_div2 clk_p clk_n i_p i_n q_p q_n en vbias vdd vss k=4 data=1
 
 * pair widths from the latch current
 * latch and clock pairs at 10 uA/um a side with the clock balanced (gm/id 13), so the
 * latch's loop gain gm/id * swing / 4 stays above 1.5 at every corner
-* data pairs at twice that width: their gain sets the self-oscillation near 2.2 GHz loaded,
-* which lets the first stage divide 5.6 GHz from 200 mV at every corner
+* the first stage takes data=2: the wider data pairs' gain sets its own oscillation near
+* 2.3 GHz loaded, so it divides 5.6 GHz from 200 mV at every corner; later stages keep
+* data=1, as the wider pairs' load cut the second stage's swing until the third failed
 .param wpair={0.625u*k}
-.param wdata={1.25u*k}
+.param wdata={0.625u*k*data}
 * load for 0.5 V single-ended swing
 .param lload={(20000/k-60)/258.5*1u}
 

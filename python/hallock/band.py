@@ -1,5 +1,7 @@
 """Band choice by end-point margins over the control range."""
 
+import pathlib
+
 F_LOW_MAX = 5.1e9
 F_HIGH_MIN = 5.3e9
 VCTRL_LOW = 0.25
@@ -16,3 +18,14 @@ def choose(ends):
     if not ends:
         raise ValueError("no band measured")
     return max(sorted(ends), key=lambda code: margin(*ends[code]))
+
+
+def deck_choice(folder):
+    """The band that a deck chose and wrote as 'chosen N' in choice.txt."""
+    path = pathlib.Path(folder) / "choice.txt"
+    if not path.is_file():
+        raise ValueError(f"{path}: missing")
+    fields = path.read_text().split()
+    if len(fields) != 2 or fields[0] != "chosen":
+        raise ValueError(f"{path}: unreadable {fields}")
+    return int(float(fields[1]))

@@ -95,3 +95,16 @@ def track(t, v):
     if len(times) < 2:
         raise ValueError(f"{len(times)} rising crossings, at least 2 needed")
     return (times[:-1] + times[1:]) / 2, 1 / np.diff(times)
+
+
+def edge(t, v, threshold, rising):
+    """Time of the first crossing of threshold in the given direction, interpolated."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    above = v > threshold
+    index = np.nonzero(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])[0]
+    if len(index) == 0:
+        raise ValueError(f"no {'rising' if rising else 'falling'} edge through {threshold} V")
+    i = index[0]
+    fraction = (threshold - v[i]) / (v[i + 1] - v[i])
+    return t[i] + fraction * (t[i + 1] - t[i])

@@ -25,6 +25,7 @@ CMIM_EDGE = 40e-18
 # prescaler
 BIAS_UA = 25.0
 STAGES_K = (11, 8, 6, 4)
+STAGES_DATA = (2, 1, 1, 1)
 SWING = 0.5
 PAIR_UM_PER_K = 0.625
 COUPLING_F = 100e-15
@@ -74,23 +75,27 @@ def trip_point(corner, ratio, length=0.26):
 def prescaler():
     print("cml_div2, per stage: tail k fingers of the 2u/0.5u diode")
     total = 0.0
-    for k in STAGES_K:
+    for k, data in zip(STAGES_K, STAGES_DATA):
         latch_ua = BIAS_UA * k
         total += 2 * latch_ua
         pair = PAIR_UM_PER_K * k
         load = SWING / (latch_ua * 1e-6)
-        print(f"  k={k:2d}: latch {latch_ua:5.0f} uA, pairs {pair:.2f} um, "
+        print(f"  k={k:2d}: latch {latch_ua:5.0f} uA, latch and clock pairs {pair:.2f} um, "
+              f"data pairs {data * pair:.2f} um, "
               f"load {load:6.0f} ohm = rppd 1u x {rppd_length(1, load):.2f} um")
     print(f"  chain {total / 1000:.3f} mA nominal")
 
     density = BIAS_UA / 4 / PAIR_UM_PER_K
-    print(f"  balanced clock: each pair device at {density:.1f} uA/um")
+    data_density = density / STAGES_DATA[0]
+    print(f"  balanced clock: latch devices at {density:.1f} uA/um, first-stage data devices "
+          f"at {data_density:.1f} uA/um")
     for corner in CORNERS:
-        table = tables.at_density(tables.load("nmos", 0.13, corner=corner, vds=0.3, folder=TABLES),
-                                  density * 1e-6)
-        gain = table["gm_id"] * SWING / 4
-        print(f"  {corner:9s}: gm/id {table['gm_id']:.1f}, latch loop gain {gain:.2f}, "
-              f"vgs {table['vgs']:.3f} V")
+        table = tables.load("nmos", 0.13, corner=corner, vds=0.3, folder=TABLES)
+        latch = tables.at_density(table, density * 1e-6)
+        data = tables.at_density(table, data_density * 1e-6)
+        print(f"  {corner:9s}: latch gm/id {latch['gm_id']:.1f}, loop gain "
+              f"{latch['gm_id'] * SWING / 4:.2f}, vgs {latch['vgs']:.3f} V; first data gm/id "
+              f"{data['gm_id']:.1f}, gain {data['gm_id'] * SWING / 4:.2f}")
 
     side = cmim_side(COUPLING_F)
     clock_um = 2 * PAIR_UM_PER_K * STAGES_K[0]

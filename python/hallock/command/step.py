@@ -28,22 +28,10 @@ SETTLE = 30e-9
 STOP = T_OPEN + T_REF + SETTLE + WINDOW + 2e-9
 
 
-def edge(t, v, threshold, rising):
-    """Time of the first crossing of threshold in the given direction."""
-    v = np.asarray(v, dtype=float)
-    above = v > threshold
-    index = np.nonzero(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])[0]
-    if len(index) == 0:
-        raise ValueError(f"no {'rising' if rising else 'falling'} edge through {threshold} V")
-    i = index[0]
-    fraction = (threshold - v[i]) / (v[i + 1] - v[i])
-    return t[i] + fraction * (t[i + 1] - t[i])
-
-
 def opening_edges(t, close, cp_en, vdd, period=T_REF):
     """Times of the hold opening and of the pump turning off, checked for the controller's order."""
-    t_open = edge(t, close, vdd / 2, rising=False)
-    t_off = edge(t, cp_en, vdd / 2, rising=False)
+    t_open = freq.edge(t, close, vdd / 2, rising=False)
+    t_off = freq.edge(t, cp_en, vdd / 2, rising=False)
     if not 0.9 * period < t_off - t_open < 1.1 * period:
         raise ValueError(f"pump off {(t_off - t_open) * 1e9:.3f} ns after the hold opened, "
                          f"not one reference period ({period * 1e9:.3f} ns)")

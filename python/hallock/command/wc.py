@@ -21,17 +21,6 @@ OPTIONS = "method=trap reltol=1e-3 klu"
 GUARD_SETTLE = 5e-9
 
 
-def edge(t, v, threshold, rising):
-    """Time of the first crossing of threshold in the given direction."""
-    above = np.asarray(v) > threshold
-    index = np.nonzero(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])[0]
-    if len(index) == 0:
-        raise ValueError(f"no {'rising' if rising else 'falling'} edge through {threshold} V")
-    i = index[0]
-    fraction = (threshold - v[i]) / (v[i + 1] - v[i])
-    return t[i] + fraction * (t[i + 1] - t[i])
-
-
 def symbol_errors(t, tank, start, symbols=SYMBOLS, carrier=F_CARRIER, deviation=F_DEVIATION):
     """Mean frequency over the last 150 ns of each symbol, less the symbol's frequency."""
     errors = []
@@ -53,9 +42,9 @@ def measure(data, t_sym0, vdd):
     t = data["time"]
     tank = data["v(tank_p)"] - data["v(tank_n)"]
     half = vdd / 2
-    t_open = edge(t, data["v(x1.close_a)"], half, rising=False)
-    t_pump_off = edge(t, data["v(x1.cp_en_a)"], half, rising=False)
-    t_unmute = edge(t, data["v(x1.mute_a)"], half, rising=False)
+    t_open = freq.edge(t, data["v(x1.close_a)"], half, rising=False)
+    t_pump_off = freq.edge(t, data["v(x1.cp_en_a)"], half, rising=False)
+    t_unmute = freq.edge(t, data["v(x1.mute_a)"], half, rising=False)
     if not t_open < t_pump_off < t_unmute < t_sym0:
         raise ValueError(f"sequence out of order or late: open {t_open:.4g}, pump off {t_pump_off:.4g}, "
                          f"unmute {t_unmute:.4g}, first symbol {t_sym0:.4g} s")

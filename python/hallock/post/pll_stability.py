@@ -139,16 +139,6 @@ def tank_frequency(path, window=BAND_WINDOW):
     return freq.frequency(data["time"], data["v(tank_p)"] - data["v(tank_n)"], *window)
 
 
-def deck_choice(folder):
-    path = folder / "choice.txt"
-    if not path.is_file():
-        raise ValueError(f"{path}: missing")
-    fields = path.read_text().split()
-    if len(fields) != 2 or fields[0] != "chosen":
-        raise ValueError(f"{path}: unreadable {fields}")
-    return int(float(fields[1]))
-
-
 def worst_margin(f, z, currents, kvco):
     """Smallest margin over the given pump currents: (margin, crossover, current)."""
     results = [margin(f, z, icp, kvco) + (icp,) for icp in currents]
@@ -161,7 +151,7 @@ def main():
     ends = {code: tuple(tank_frequency(folder / f"band{code}_{end}.dat") for end in ENDS)
             for code in range(4)}
     best = band.choose(ends)
-    chosen = deck_choice(folder)
+    chosen = band.deck_choice(folder)
     if chosen not in ends:
         raise ValueError(f"deck chose band {chosen}")
     if band.margin(*ends[chosen]) < band.margin(*ends[best]) - TIE:

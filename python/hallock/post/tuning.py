@@ -34,16 +34,6 @@ def measure(path, window):
     return freq.frequency(t, v, start, stop), float(np.max(np.abs(v[inside])))
 
 
-def deck_choice(folder):
-    path = folder / "choice.txt"
-    if not path.is_file():
-        raise ValueError(f"{path}: missing")
-    fields = path.read_text().split()
-    if len(fields) != 2 or fields[0] != "chosen":
-        raise ValueError(f"{path}: unreadable {fields}")
-    return int(float(fields[1]))
-
-
 def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
 
@@ -52,7 +42,7 @@ def main():
         ends[code] = tuple(measure(folder / f"coarse{code}_{end}.dat", COARSE_WINDOW)[0]
                            for end in ENDS)
     best = band.choose(ends)
-    chosen = deck_choice(folder)
+    chosen = band.deck_choice(folder)
     if chosen not in ends:
         raise ValueError(f"deck chose band {chosen}")
     if band.margin(*ends[chosen]) < band.margin(*ends[best]) - TIE:
