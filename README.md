@@ -23,7 +23,7 @@ Every figure below is from the schematic, with estimated wire loads, and no row 
 |---|---|---|---|---|---|---|
 | tuning_low (GHz) | at most 5.1 | 5.036 | 5.043 | 4.998 | 4.958 | schematic |
 | tuning_high (GHz) | at least 5.3 | 5.478 | 5.481 | 5.444 | 5.369 | schematic |
-| lock_range (MHz) | at least 5 | LOCK_TT | 5.71 | LOCK_SC | 9.33 | schematic |
+| lock_range (MHz) | at least 5 | 7.86 | 5.71 | 6.93 | 9.33 | schematic |
 | pushing (MHz/V) | at most 40 | 24.4 | 67.3 (missed) | 101.2 (missed) | 23.1 | schematic |
 | open_step (MHz) | -2 to 2, mean plus and minus 3 sigma | -0.012 | -0.029 | -0.356 | not run | schematic, one nominal sample; the 12 mismatch samples a corner run in CI only |
 | startup_gain (dB) | at least 10 | 11.62 | 11.21 | 12.27 | 11.40 | schematic |

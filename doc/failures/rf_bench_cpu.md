@@ -15,3 +15,5 @@ Two causes were found by timing 16 ns runs of benches/vco_free.sp at tt:
 The error control holds the step near 2.5 ps whatever the maximum, and at 5 ps it rejects more steps, so 3 ps runs faster than 5 ps. The five kit cells that only held static pin levels took a quarter of the time.
 
 Fix: every run of the free-running, lock-range and step benches uses a 3 ps maximum step, the band choice included, and static pins (pd, en, mute, band0, band1) come from bench sources through 1 kOhm. Kit cells stay on the edges that move (close, close_b, cp_en) and on the pump commands of the step bench. A run then costs about 1.45 s of CPU a nanosecond at tt.
+
+The runs still have to be long, because the phases and the free-running frequency settle slowly (rf_lock_settling.md, rf_step_drift.md). The lock-range bench takes 11.7 to 14.0 CPU minutes a corner and the step bench 9 to 10 minutes a sample, of which the band choice (eight 8 ns runs) takes about 1.5 minutes.

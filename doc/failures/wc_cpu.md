@@ -15,6 +15,6 @@ Each PSP device costs about 12.6 us per Newton iteration on this machine, whethe
 
 Changes made: the run uses trapezoidal integration with reltol 1e-3, klu and an 8 ps ceiling, and the free-running search that presets it uses the same options, because the numerical frequency of the tank follows the step. The loop locks the VCO at the run's own numerical frequency, so the ceiling moves no figure that is taken against the injected carrier. The pins that come from the sensor's logic (en, rst_n, bit_tick, settle) and the outputs that go back to it (locked, data, data_valid) meet the co-simulated controller through the bridges alone, since they never pass through the analog netlist, and the phase detector is a 26-device pair of true-single-phase flip-flops.
 
-This is not enough. Once the loop is closed the pump, the phase detector and the prescaler switch in every reference period, and a hand run at tt spent 21 CPU minutes on the first 400 ns without finishing, so the 1.9 us record needs over 100 CPU minutes a corner. The four corners run in parallel in CI behind the other benches, and the CI run has 120 minutes, so the bench is given 20 minutes and times out. The whole-circuit rows stay pending with that reason.
+This is not enough. Once the loop is closed the pump, the phase detector and the prescaler switch in every reference period, and a hand run at tt spent 21 CPU minutes on the first 400 ns without finishing, so the 1.9 us record needs over 100 CPU minutes a corner. The four corners run in parallel in CI behind the other benches, and the CI run has 120 minutes, so the bench is given 10 minutes and times out. The whole-circuit rows stay pending with that reason.
 
 Next steps, in order of expected gain: fewer devices in the prescaler and the converters (the four CML stages and two converters hold 112 devices, 20 of them per-stage enable switches that the bias block's power-down already covers), the bias block's 26 devices, and a review of the sequence's length (16 quiet periods, a settle count of at least 32 and a guard of 8 take 57 of the run's 150 reference periods) under the design-review process before any of it changes.
