@@ -20,10 +20,10 @@ xrcm_p pre_q1_p pre_cm vss rppd w=0.5u l=40u
 xrcm_n pre_q1_n pre_cm vss rppd w=0.5u l=40u
 
 * prescaler, divide by 16, tails scaled down the chain
-xpre1 pre_clk_p pre_clk_n pre_c2_p pre_c2_n pre_q1_p pre_q1_n en_a vb_div vdd vss cml_div2 k=11
-xpre2 pre_c2_p pre_c2_n pre_c3_p pre_c3_n pre_q2_p pre_q2_n en_a vb_div vdd vss cml_div2 k=8
-xpre3 pre_c3_p pre_c3_n pre_c4_p pre_c4_n pre_q3_p pre_q3_n en_a vb_div vdd vss cml_div2 k=6
-xpre4 pre_c4_p pre_c4_n pre_i_p pre_i_n pre_q_p pre_q_n en_a vb_div vdd vss cml_div2 k=4
+xpre1 pre_clk_p pre_clk_n pre_c2_p pre_c2_n pre_q1_p pre_q1_n en_a vb_div vdd vss cml_div2 k=11 data=2
+xpre2 pre_c2_p pre_c2_n pre_c3_p pre_c3_n pre_q2_p pre_q2_n en_a vb_div vdd vss cml_div2 k=8 data=1
+xpre3 pre_c3_p pre_c3_n pre_c4_p pre_c4_n pre_q3_p pre_q3_n en_a vb_div vdd vss cml_div2 k=6 data=1
+xpre4 pre_c4_p pre_c4_n pre_i_p pre_i_n pre_q_p pre_q_n en_a vb_div vdd vss cml_div2 k=4 data=1
 xconv_i pre_i_p pre_i_n clk_i_a en_a vdd vss cml2cmos
 xconv_q pre_q_p pre_q_n clk_q_a en_a vdd vss cml2cmos
 
