@@ -48,7 +48,7 @@ xrpre_p pre_clk_p pre_cm 0 rppd w=0.5u l=20u
 xrpre_n pre_clk_n pre_cm 0 rppd w=0.5u l=20u
 xrcm_p pre_q1_p pre_cm 0 rppd w=0.5u l=40u
 xrcm_n pre_q1_n pre_cm 0 rppd w=0.5u l=40u
-xpre1 pre_clk_p pre_clk_n pre_c2_p pre_c2_n pre_q1_p pre_q1_n en vb_div vdd 0 cml_div2 k=11
+xpre1 pre_clk_p pre_clk_n pre_c2_p pre_c2_n pre_q1_p pre_q1_n en vb_div vdd 0 cml_div2 k=11 data=2
 
 * top-level wire loads, as in the top netlist
 cw_inj_p inj_p 0 10f

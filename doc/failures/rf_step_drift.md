@@ -13,4 +13,6 @@ Fix: the hold opens at 180 ns, so the windows are 130 to 180 ns and 222 to 272 n
 | slow_cold | -0.356 | -0.456 | -0.333 |
 | fast_cold | -0.037 | -0.079 | 0.086 |
 
-These are single runs without mismatch (`signoff sim signoff/hallock.toml step --corner C --samples 0 -j 1`, with the bench's minutes raised to 20). Each run costs 9 to 10 CPU minutes, against 1.5 in the budget, and a run at 280 ns exceeds the 10-minute time-out that the configuration gives the bench.
+These are single runs without mismatch (`signoff sim signoff/hallock.toml step --corner C --samples 0 -j 1`). Each run costs 9 to 10 CPU minutes, against 1.5 in the budget, so the bench needs a time-out above 10 minutes.
+
+Three mismatch samples at tt gave 0.048, 0.071 and 0.056 MHz, so mean plus and minus 3 sigma spans 0.023 to 0.093 MHz (`signoff sim signoff/hallock.toml step --corner tt --samples 3 -j 1`, 26 CPU minutes). The third sample chose band 0 and the other two band 1, because the two bands' end-point margins lie within 30 MHz of each other at tt. The twelve samples of the row have not been run at any corner.
