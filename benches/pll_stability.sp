@@ -37,7 +37,7 @@ xrpre_p pre_clk_p pre_cm 0 rppd w=0.5u l=20u
 xrpre_n pre_clk_n pre_cm 0 rppd w=0.5u l=20u
 xrcm_p pre_q1_p pre_cm 0 rppd w=0.5u l=40u
 xrcm_n pre_q1_n pre_cm 0 rppd w=0.5u l=40u
-xpre1 pre_clk_p pre_clk_n pre_c2_p pre_c2_n pre_q1_p pre_q1_n en vb_div vdd 0 cml_div2 k=11 data=2
+xpre1 pre_clk_p pre_clk_n pre_c2_p pre_c2_n pre_q1_p pre_q1_n en vb_div vdd 0 cml_div2 k=11 data=2 latch=1
 cw_inj_p inj_p 0 10f
 cw_inj_n inj_n 0 10f
 cw_pre_p pre_clk_p 0 5f

@@ -29,7 +29,7 @@ xrcm_p pre_q1_p pre_cm vss rppd w=0.5u l=40u
 xrcm_n pre_q1_n pre_cm vss rppd w=0.5u l=40u
 cw_pre_p pre_clk_p vss 5f
 cw_pre_n pre_clk_n vss 5f
-xpre1 pre_clk_p pre_clk_n pre_c2_p pre_c2_n pre_q1_p pre_q1_n pre_en vbias_pre vdd_pre vss cml_div2 k=11 data=2
+xpre1 pre_clk_p pre_clk_n pre_c2_p pre_c2_n pre_q1_p pre_q1_n pre_en vbias_pre vdd_pre vss cml_div2 k=11 data=2 latch=1
 xpre2 pre_c2_p pre_c2_n pre_c3_p pre_c3_n pre_q2_p pre_q2_n pre_en vbias_pre vdd_pre vss cml_div2 k=8
 xpre3 pre_c3_p pre_c3_n pre_c4_p pre_c4_n pre_q3_p pre_q3_n pre_en vbias_pre vdd_pre vss cml_div2 k=6
 xpre4 pre_c4_p pre_c4_n clk_i_p clk_i_n clk_q_p clk_q_n pre_en vbias_pre vdd_pre vss cml_div2 k=4

@@ -25,7 +25,7 @@ Every figure below is from the schematic, with estimated wire loads, and no row 
 | tuning_high (GHz) | at least 5.3 | 5.478 | 5.481 | 5.444 | 5.369 | schematic |
 | lock_range (MHz) | at least 5 | 7.86 | 5.71 | 6.93 | 9.33 | schematic |
 | pushing (MHz/V) | at most 40 | 24.4 | 67.3 (missed) | 101.2 (missed) | 23.1 | schematic |
-| open_step (MHz) | -2 to 2, mean plus and minus 3 sigma | 0.093 (3 samples) | -0.029 | -0.356 | -0.037 | schematic; tt from 3 mismatch samples, the other corners from one nominal sample; the 12 samples a corner run in CI only |
+| open_step (MHz) | -2 to 2, mean plus and minus 3 sigma | 0.093 (3 samples) | -0.029 | -0.356 | -0.163 to 0.221 (12 samples) | schematic; 3 sigma of mismatch samples at tt and fast_cold, one nominal sample at the slow corners |
 | startup_gain (dB) | at least 10 | 11.62 | 11.21 | 12.27 | 11.40 | schematic |
 | startup_time (ns) | at most 40 | 20.6 | 22.8 | 24.1 | 18.5 | schematic |
 | whole_typical (MHz) | at most 0.3 | not measured | | | | the run needs over 100 CPU minutes and times out |
