@@ -2,9 +2,7 @@
 
 module controller (
     input  logic       clk_i,
-    /* verilator lint_off UNUSEDSIGNAL */
     input  logic       clk_q,
-    /* verilator lint_on UNUSEDSIGNAL */
     input  logic       ref_clk,
     input  logic       up,
     input  logic       dn,
@@ -26,8 +24,11 @@ module controller (
 
     localparam int QUIET_PERIODS = 16;
     localparam int GUARD_PERIODS = 8;
-    // 8 prescaler cycles outlast a reference period while clk_i stays below 600 MHz
-    localparam int STRETCH_CYCLES = 8;
+    // an event and 5 more prescaler cycles outlast a reference period while
+    // clk_i stays below 480 MHz
+    localparam int STRETCH_CYCLES = 5;
+    // largest phase, in sampler steps, that still counts as quiet
+    localparam logic signed [5:0] QUIET_STEPS = 6'sd1;
 
     typedef enum logic [2:0] {
         OFF     = 3'd0,
@@ -69,9 +70,12 @@ module controller (
 
     // aligned start of the divide by 4
     // The divider waits for a reference edge and starts so that its first
-    // rising edge leads the next reference edge by less than a prescaler
-    // cycle. Started at a random phase, it would let the pump run for up to a
-    // whole reference period and kick the VCO by tens of MHz.
+    // rising edge lags that edge by less than a prescaler cycle. Started at a
+    // random phase, it would let the pump run for up to a whole reference
+    // period and kick the VCO by tens of MHz. A first edge just ahead of the
+    // next reference edge is no better: the detector still holds the up of
+    // the edges before the divider ran, so it would start a whole period out
+    // of step.
     logic [2:0] ref_seen;
     logic       ref_rise;
     logic       started;
@@ -86,35 +90,138 @@ module controller (
         if (!clk_rst_n)    started <= 1'b0;
         else if (ref_rise) started <= 1'b1;
 
-    // preset 1 puts the first rising edge three cycles after the edge that
+    // preset 0 puts the first rising edge four cycles after the edge that
     // found the reference high
     always_ff @(posedge clk_i or negedge clk_rst_n)
         if (!clk_rst_n)    div_count <= 2'd0;
         else if (started)  div_count <= div_count + 2'd1;
-        else if (ref_rise) div_count <= 2'd1;
+        else if (ref_rise) div_count <= 2'd0;
     assign div = div_count[1];
 
-    // up and dn sampling
-    // The PFD pulses are sampled once per clk_i period, so only a phase error
-    // that outlasts a prescaler cycle (3.1 ns at 325 MHz) is seen. The lock
-    // detector built on it is a coarse frequency check, not a phase check.
-    // Each hit is stretched so that the reference domain cannot miss it.
-    logic [1:0] pulse_sync;
+    // phase sampler
+    // up and dn are sampled on both edges of clk_i and clk_q, 16 points a
+    // divider period (0.77 ns at 325 MHz). Each sample gets a second flop,
+    // a half period or more later, and the four samples of a clk_i cycle meet
+    // in one register two clk_i edges after the first of them. With clk_q
+    // lagging clk_i by a quarter, no path between the clock edges is shorter
+    // than half a period.
+    logic [1:0] rise_i_first, rise_i_second;
+    logic [1:0] rise_q_first, rise_q_second;
+    logic [1:0] fall_i_first, fall_i_second;
+    logic [1:0] fall_q_first, fall_q_second;
+    logic [3:0] cycle_up_samples, cycle_dn_samples;
+
+    always_ff @(posedge clk_i or negedge clk_rst_n)
+        if (!clk_rst_n) begin
+            rise_i_first  <= 2'b00;
+            rise_i_second <= 2'b00;
+        end else begin
+            rise_i_first  <= {up, dn};
+            rise_i_second <= rise_i_first;
+        end
+
+    always_ff @(posedge clk_q or negedge clk_rst_n)
+        if (!clk_rst_n) begin
+            rise_q_first  <= 2'b00;
+            rise_q_second <= 2'b00;
+            fall_q_second <= 2'b00;
+        end else begin
+            rise_q_first  <= {up, dn};
+            rise_q_second <= rise_q_first;
+            fall_q_second <= fall_q_first;
+        end
+
+    always_ff @(negedge clk_i or negedge clk_rst_n)
+        if (!clk_rst_n) begin
+            fall_i_first  <= 2'b00;
+            fall_i_second <= 2'b00;
+        end else begin
+            fall_i_first  <= {up, dn};
+            fall_i_second <= fall_i_first;
+        end
+
+    always_ff @(negedge clk_q or negedge clk_rst_n)
+        if (!clk_rst_n) fall_q_first <= 2'b00;
+        else            fall_q_first <= {up, dn};
+
+    always_ff @(posedge clk_i or negedge clk_rst_n)
+        if (!clk_rst_n) begin
+            cycle_up_samples <= '0;
+            cycle_dn_samples <= '0;
+        end else begin
+            cycle_up_samples <= {rise_i_second[1], rise_q_second[1], fall_i_second[1], fall_q_second[1]};
+            cycle_dn_samples <= {rise_i_second[0], rise_q_second[0], fall_i_second[0], fall_q_second[0]};
+        end
+
+    // net up samples of a cycle
+    function automatic logic [2:0] ones(input logic [3:0] bits);
+        return 3'(bits[0]) + 3'(bits[1]) + 3'(bits[2]) + 3'(bits[3]);
+    endfunction
+
+    logic signed [5:0] cycle_net;
+
+    assign cycle_net = $signed({3'b000, ones(cycle_up_samples)}) - $signed({3'b000, ones(cycle_dn_samples)});
+
+    // divided phase, one value a divider period
+    // A window is the four cycles from div_count 0 to 3, so that the pulses
+    // of a locked loop, which follow the rising edge of div, sit in its
+    // middle. The phase is the count of up samples less dn samples: the
+    // reset pulse, common to both, cancels, and what is left counts the
+    // sample points between the reference and divider edges. The cycle's
+    // place in the window is delayed two cycles to meet its samples.
+    logic [1:0]        window_running, window_last;
+    logic signed [5:0] phase_sum;
+    logic signed [5:0] phase;
+    logic signed [5:0] phase_held;
+    logic              phase_valid;
+    logic              phase_event;
+
+    always_ff @(posedge clk_i or negedge clk_rst_n)
+        if (!clk_rst_n) begin
+            window_running <= 2'b00;
+            window_last    <= 2'b00;
+        end else begin
+            window_running <= {window_running[0], started};
+            window_last    <= {window_last[0], started && div_count == 2'd3};
+        end
+
+    assign phase = phase_sum + cycle_net;
+
+    // an event is a phase away from zero by more than QUIET_STEPS, or a
+    // phase that differs from the last window's by a step or more
+    always_ff @(posedge clk_i or negedge clk_rst_n)
+        if (!clk_rst_n) begin
+            phase_sum   <= '0;
+            phase_held  <= '0;
+            phase_valid <= 1'b0;
+            phase_event <= 1'b0;
+        end else if (!window_running[1]) begin
+            phase_sum   <= '0;
+            phase_valid <= 1'b0;
+            phase_event <= 1'b0;
+        end else if (window_last[1]) begin
+            phase_sum   <= '0;
+            phase_held  <= phase;
+            phase_valid <= 1'b1;
+            phase_event <= phase > QUIET_STEPS || phase < -QUIET_STEPS
+                           || (phase_valid && phase != phase_held);
+        end else begin
+            phase_sum   <= phase_sum + cycle_net;
+            phase_event <= 1'b0;
+        end
+
+    // each event is stretched so that the reference domain cannot miss it
     logic [3:0] stretch;
     logic       activity_clk;
 
     always_ff @(posedge clk_i or negedge clk_rst_n)
-        if (!clk_rst_n) pulse_sync <= 2'b00;
-        else            pulse_sync <= {pulse_sync[0], up | dn};
-
-    always_ff @(posedge clk_i or negedge clk_rst_n)
         if (!clk_rst_n)          stretch <= '0;
-        else if (pulse_sync[1])  stretch <= 4'(STRETCH_CYCLES);
+        else if (phase_event)    stretch <= 4'(STRETCH_CYCLES);
         else if (stretch != '0)  stretch <= stretch - 4'd1;
 
     always_ff @(posedge clk_i or negedge clk_rst_n)
         if (!clk_rst_n) activity_clk <= 1'b0;
-        else            activity_clk <= pulse_sync[1] | (stretch != '0);
+        else            activity_clk <= phase_event | (stretch != '0);
 
     // activity into the reference domain
     logic [1:0] activity_sync;
@@ -147,6 +254,10 @@ module controller (
         endcase
 
     // state machine
+    // Acquire moves to settle after 16 quiet periods with the loop closed,
+    // and settle opens the loop after the settle count. Any activity restarts
+    // both counts, so lock is declared only on a phase that held within one
+    // sampler step for 16 plus the settle count periods.
     state_t     state, state_next;
     logic [8:0] count, count_next;
 
@@ -219,12 +330,12 @@ module controller (
             cp_en       <= ((state == ACQUIRE || state == SETTLE) && running)
                            || (state == OPEN && count == '0);
             mute        <= state != RECEIVE;
-            locked      <= state == SETTLE || state == OPEN || state == RECEIVE;
+            locked      <= state == OPEN || state == RECEIVE;
         end
 
-    // bit decisions
-    // The phase sampler on both edges of clk_i and clk_q, and the decisions
-    // framed by bit_tick, are not in this cut. Both outputs are held low.
+    // bit decisions, not in this cut
+    // rule: phase relative to its value at bit_tick; a bit spans 812 or 813 periods (812.5), so each half-bit
+    // sum takes 406 periods, the middle one of 813 dropped, and the bit is the sign of the second sum less the first
     assign data       = 1'b0;
     assign data_valid = 1'b0;
 

@@ -13,6 +13,12 @@ module controller_start_tb;
     // sampled output bits
     localparam int PD = 4, LOOP = 3, CP = 2, MUTE = 1, LOCK = 0;
 
+    // The phase of a period is known once its divider window ends and the
+    // pulse back to zero is a second phase change, so settle begins 21
+    // periods after a long pulse. Settle is not visible at the outputs, so
+    // the settle count is checked from that pulse to the opening.
+    localparam int SETTLE_AFTER_PULSE = 21;
+
     logic       clk_i = 1'b0, clk_q = 1'b0, ref_clk = 1'b0;
     logic       up = 1'b0, dn = 1'b0, en = 1'b0, rst_n = 1'b1, bit_tick = 1'b0;
     logic [1:0] settle = 2'd0;
@@ -140,20 +146,16 @@ module controller_start_tb;
         div_waiting = 1'b1;
     end
 
-    // first divider edge against the next reference edge
-    realtime first_div = -1.0;
-    realtime div_lead = -1.0;
+    // first divider edge against the reference edge before it
+    realtime last_ref = -1.0;
+    realtime div_lag = -1.0;
 
-    always @(negedge pd) begin
-        first_div = -1.0;
-        div_lead = -1.0;
-    end
+    always @(negedge pd) div_lag = -1.0;
+
+    always @(posedge ref_clk) last_ref = $realtime;
 
     always @(posedge div)
-        if (first_div < 0) first_div = $realtime;
-
-    always @(posedge ref_clk)
-        if (first_div >= 0 && div_lead < 0) div_lead = $realtime - first_div;
+        if (div_lag < 0 && last_ref >= 0) div_lag = $realtime - last_ref;
 
     task automatic expect_outputs(input string when, input logic [4:0] want);
         logic [4:0] now;
@@ -198,8 +200,8 @@ module controller_start_tb;
         expect_outputs("acquire, pump off until the divider runs", 5'b00010);
         for (int i = 0; i < 20 && loop_closed !== 1'b1; i++) next_period();
         check("loop_closed rises after cp_en by", rise[LOOP] - rise[CP], 1);
-        check("first divider edge leads the reference by under a cycle",
-              div_lead >= 0 && div_lead < 4 * CLK_QUARTER, 1);
+        check("first divider edge lags the reference by under a cycle",
+              div_lag >= 0 && div_lag < 4 * CLK_QUARTER, 1);
         expect_outputs("acquire", 5'b01110);
 
         // acquire with long pulses, a gap, and one stray pulse
@@ -216,28 +218,26 @@ module controller_start_tb;
         wait_periods(18);
         expect_outputs("acquire 18 periods after the stray pulse", 5'b01110);
 
-        // settle
-        for (int i = 0; i < 8 && locked !== 1'b1; i++) next_period();
-        check("periods from the last long pulse to locked", rise[LOCK] - stray, 22);
-        expect_outputs("settle", 5'b01111);
+        // settle, which looks like acquire from outside until lock is declared
+        wait_periods(SETTLE_AFTER_PULSE + 10 - 18);
+        expect_outputs("settle", 5'b01110);
 
+        // a pulse in settle restarts both counts
         if (relapse) begin
-            wait_periods(10);
             next_up = 1'b1;
             long_pulses = 1;
             wait (long_pulses == 0);
             stray = last_long;
-            for (int i = 0; i < 8 && locked !== 1'b0; i++) next_period();
-            check("periods from a pulse in settle to acquire", fall[LOCK] - stray, 4);
-            expect_outputs("acquire again", 5'b01110);
-            for (int i = 0; i < 40 && locked !== 1'b1; i++) next_period();
-            check("periods from the pulse to locked again", rise[LOCK] - stray, 22);
+            for (int i = 0; i < settle_periods + 40 && loop_closed !== 1'b0; i++) next_period();
+            check("periods from a pulse in settle to open", fall[LOOP] - stray,
+                  SETTLE_AFTER_PULSE + 1 + settle_periods);
         end
 
-        // open
+        // open, with lock declared
         for (int i = 0; i < 300 && loop_closed !== 1'b0; i++) next_period();
         loop_falls = fall[LOOP];
-        check("settle periods", loop_falls - rise[LOCK], settle_periods);
+        check("settle periods", loop_falls - stray - SETTLE_AFTER_PULSE - 1, settle_periods);
+        check("locked rises as the loop opens, periods apart", rise[LOCK] - loop_falls, 0);
         expect_outputs("open", 5'b00111);
         next_period();
         check("cp_en falls after loop_closed by", fall[CP] - loop_falls, 1);

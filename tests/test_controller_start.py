@@ -54,9 +54,10 @@ def test_sequence_checked(log):
                  "ok   prescaler edges while pd was high: 0",
                  "ok   cp_en falls after loop_closed by: 1",
                  "ok   loop_closed rises after cp_en by: 1",
-                 "ok   first divider edge leads the reference by under a cycle: 1",
+                 "ok   first divider edge lags the reference by under a cycle: 1",
                  "ok   guard periods before unmute: 8",
-                 "ok   periods from a pulse in settle to acquire: 4",
+                 "ok   periods from a pulse in settle to open: 54",
+                 "ok   locked rises as the loop opens, periods apart: 0",
                  "ok   receive after long pulses"):
         assert line in log
     assert figure(log, "div_periods") >= 100

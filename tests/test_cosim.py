@@ -82,8 +82,8 @@ def test_sequence_through_the_bridges(waves):
 
     assert 2 * T_REF - 0.5e-9 < cp_rises - pd_falls < 4 * T_REF + 0.5e-9
     assert loop_rises - cp_rises == pytest.approx(T_REF, abs=0.5e-9)
-    assert locked_rises - loop_rises == pytest.approx(17 * T_REF, abs=0.5e-9)
-    assert loop_falls - locked_rises == pytest.approx(32 * T_REF, abs=0.5e-9)
+    assert locked_rises - loop_rises == pytest.approx(49 * T_REF, abs=0.5e-9)
+    assert loop_falls - locked_rises == pytest.approx(0, abs=0.5e-9)
     assert cp_falls - loop_falls == pytest.approx(T_REF, abs=0.5e-9)
 
     after_reset = waves["time"] > 5e-9

@@ -1,0 +1,332 @@
+`timescale 1ns / 1fs
+
+module controller_lock_tb;
+
+    localparam real F_VCO_MHZ = 5200.0;
+    localparam realtime T_REF = 1.0e3 / 81.25;
+    localparam realtime REF_START = 3.0;
+    localparam realtime VCO_START = 20.0;
+    // from either PFD input to up and dn at the controller
+    localparam realtime PFD_DELAY = 0.15;
+    localparam int QUIET_PERIODS = 16;
+    localparam int GUARD_PERIODS = 8;
+
+    // sampled output bits
+    localparam int PD = 4, LOOP = 3, CP = 2, MUTE = 1, LOCK = 0;
+
+    logic       clk_i = 1'b0, clk_q = 1'b0, ref_clk = 1'b0;
+    logic       up = 1'b0, dn = 1'b0, en = 1'b0, rst_n = 1'b1, bit_tick = 1'b0;
+    logic [1:0] settle = 2'd0;
+    wire        div, loop_closed, cp_en, mute, pd, locked, data, data_valid;
+
+    controller dut (.*);
+
+    int failures = 0;
+    int unknown_outputs = 0;
+    int period = 0;
+
+    // case settings
+    real     offset_mhz = 0.0;
+    real     pull_mhz = 0.0;
+    realtime clock_lead = 1.0;
+    realtime div_delay = 0.15;
+    realtime reset_pulse = 0.2;
+
+    // one step of the divided phase over the quiet and settle periods
+    function automatic real resolvable_mhz(input int code);
+        return F_VCO_MHZ / 16.0 / real'(QUIET_PERIODS + (32 << code));
+    endfunction
+
+    // reference, each edge placed from time zero so that rounding never accumulates
+    initial begin
+        longint edges;
+        edges = 0;
+        forever begin
+            #(REF_START + real'(edges) * T_REF / 2.0 - $realtime);
+            ref_clk = ~ref_clk;
+            edges++;
+        end
+    end
+
+    always @(posedge ref_clk) period++;
+
+    // tri-state phase detector
+    // Each input edge sets its flip-flop, and both are cleared reset_pulse
+    // after both are set, so an edge that arrives during the reset is lost.
+    // div reaches the detector div_delay late, and both outputs reach the
+    // controller PFD_DELAY late.
+    logic div_at_pfd = 1'b0;
+    logic up_state = 1'b0, dn_state = 1'b0;
+    wire  both = up_state & dn_state;
+
+    always @(div) div_at_pfd <= #(div_delay) div;
+
+    always @(posedge ref_clk) if (pd === 1'b0) up_state = 1'b1;
+    always @(posedge div_at_pfd) if (pd === 1'b0) dn_state = 1'b1;
+
+    always @(posedge both) begin
+        #(reset_pulse);
+        up_state = 1'b0;
+        dn_state = 1'b0;
+    end
+
+    always @(posedge pd) begin
+        up_state = 1'b0;
+        dn_state = 1'b0;
+    end
+
+    always @(up_state) up <= #(PFD_DELAY) up_state;
+    always @(dn_state) dn <= #(PFD_DELAY) dn_state;
+
+    // pump charge into the closed loop, as time of up less time of dn since
+    // it was last taken
+    realtime pump_time = 0.0;
+    realtime pump_since = 0.0;
+    int      pump_level = 0;
+
+    always @(up_state or dn_state or loop_closed) begin
+        pump_time += real'(pump_level) * ($realtime - pump_since);
+        pump_since = $realtime;
+        pump_level = loop_closed === 1'b1 ? int'(up_state) - int'(dn_state) : 0;
+    end
+
+    function automatic realtime take_pump();
+        realtime taken;
+        taken = pump_time + real'(pump_level) * ($realtime - pump_since);
+        pump_time = 0.0;
+        pump_since = $realtime;
+        return taken;
+    endfunction
+
+    // vco and prescaler
+    // The VCO runs at 5.2 GHz + offset_mhz, and at pull_mhz more or less
+    // while up or dn is high. With pull_mhz at zero it holds its frequency
+    // whatever the pump does, as with vctrl at a rail, and otherwise the loop
+    // pulls its phase to a static error that offset_mhz sets. It starts
+    // VCO_START after pd falls, its clk_i edges clock_lead before the
+    // reference edges, and stops when pd rises. clk_q lags clk_i by a quarter
+    // period, and each edge is placed from the last one's exact time.
+    always begin
+        realtime next, quarter;
+        longint edges;
+
+        wait (pd === 1'b0);
+        #VCO_START;
+        @(posedge ref_clk);
+        quarter = 16.0e3 / (F_VCO_MHZ + offset_mhz) / 4.0;
+        next = $realtime + 4.0 * quarter - clock_lead;
+        void'(take_pump());
+        edges = 0;
+        while (pd === 1'b0) begin
+            #(next - $realtime);
+            if (pd !== 1'b0) break;
+            case (edges % 4)
+                0: clk_i = 1'b1;
+                1: clk_q = 1'b1;
+                2: clk_i = 1'b0;
+                3: clk_q = 1'b0;
+            endcase
+            edges++;
+            next += quarter - pull_mhz / (F_VCO_MHZ + offset_mhz) * take_pump();
+        end
+        clk_i = 1'b0;
+        clk_q = 1'b0;
+    end
+
+    // output events by reference period
+    logic [4:0] sampled = 'x;
+    int rise[5];
+    int fall[5];
+
+    always @(negedge ref_clk) begin
+        logic [4:0] now;
+        now = {pd, loop_closed, cp_en, mute, locked};
+        for (int i = 0; i < 5; i++) begin
+            if (now[i] === 1'b1 && sampled[i] === 1'b0) rise[i] = period;
+            if (now[i] === 1'b0 && sampled[i] === 1'b1) fall[i] = period;
+        end
+        sampled = now;
+    end
+
+    // unknown outputs
+    wire [7:0] outputs = {div, loop_closed, cp_en, mute, pd, locked, data, data_valid};
+    bit monitoring = 1'b0;
+
+    always @(negedge ref_clk or posedge clk_i or negedge clk_i)
+        if (monitoring && $isunknown(outputs)) begin
+            unknown_outputs++;
+            if (unknown_outputs <= 5) $display("FAIL unknown output %b at %0t", outputs, $time);
+        end
+
+    // settle runs, read from the state register
+    // Entries into settle show that the phase held through the quiet count
+    // and then moved, which is the case the detector exists for.
+    int settle_entries = 0;
+    int settle_longest = 0;
+    int settle_run = 0;
+
+    always @(negedge ref_clk)
+        if (dut.state == 3'd2) begin
+            if (settle_run == 0) settle_entries++;
+            settle_run++;
+            if (settle_run > settle_longest) settle_longest = settle_run;
+        end else
+            settle_run = 0;
+
+    task automatic next_period;
+        @(negedge ref_clk);
+        #0.1;
+    endtask
+
+    task automatic fail(input string what);
+        failures++;
+        $display("FAIL %s", what);
+    endtask
+
+    // reference edge ahead of the divider edge, read at the controller
+    realtime up_rose = 0.0, dn_rose = 0.0;
+
+    always @(posedge up) up_rose = $realtime;
+    always @(posedge dn) dn_rose = $realtime;
+
+    // one enable
+    // ratio is the VCO's offset in resolvable errors of the settle code, and
+    // static_mhz an offset that a pulling loop turns into a static phase.
+    // The divider's aligned start puts its first edge near clock_lead before
+    // a reference edge, and the path from a clk_i edge to dn is path.
+    task automatic run_case(input string name, input int code, input real ratio, input real static_mhz,
+                            input real pull, input realtime lead, input realtime path,
+                            input realtime pulse, input bit expect_lock, input int periods);
+        int closed, locked_periods, open_periods;
+        realtime ahead;
+        string result;
+
+        settle = code;
+        offset_mhz = ratio * resolvable_mhz(code) + static_mhz;
+        pull_mhz = pull;
+        clock_lead = lead;
+        div_delay = path - PFD_DELAY;
+        reset_pulse = pulse;
+        settle_entries = 0;
+        settle_longest = 0;
+        ahead = 0.0;
+        foreach (rise[i]) begin
+            rise[i] = -1;
+            fall[i] = -1;
+        end
+
+        next_period();
+        en = 1'b1;
+        for (int i = 0; i < 20 && loop_closed !== 1'b1; i++) next_period();
+        if (loop_closed !== 1'b1) fail($sformatf("%s: loop never closed", name));
+
+        // closed loop, until it opens or the case ends
+        closed = 0;
+        locked_periods = 0;
+        open_periods = 0;
+        while (closed < periods && loop_closed === 1'b1) begin
+            if (locked !== 1'b0) locked_periods++;
+            next_period();
+            closed++;
+        end
+        while (closed < periods && !expect_lock) begin
+            if (locked !== 1'b0) locked_periods++;
+            if (loop_closed !== 1'b1) open_periods++;
+            next_period();
+            closed++;
+        end
+
+        if (expect_lock) begin
+            if (loop_closed !== 1'b0)
+                fail($sformatf("%s: loop still closed after %0d periods", name, closed));
+            else begin
+                ahead = dn_rose - up_rose;
+                next_period();
+                if (rise[LOCK] != fall[LOOP])
+                    fail($sformatf("%s: locked rose in period %0d, the loop opened in %0d",
+                                   name, rise[LOCK], fall[LOOP]));
+                if (locked_periods != 0)
+                    fail($sformatf("%s: locked high for %0d periods with the loop closed", name, locked_periods));
+                if (closed < QUIET_PERIODS + (32 << code))
+                    fail($sformatf("%s: opened %0d periods after closing", name, closed));
+            end
+            for (int i = 0; i < GUARD_PERIODS + 4 && mute !== 1'b0; i++) next_period();
+            if (mute !== 1'b0 || fall[MUTE] - fall[LOOP] != GUARD_PERIODS)
+                fail($sformatf("%s: not unmuted %0d periods after opening", name, GUARD_PERIODS));
+            if (locked !== 1'b1) fail($sformatf("%s: locked low in receive", name));
+            result = "locked";
+        end else begin
+            if (locked_periods != 0 || open_periods != 0)
+                fail($sformatf("%s: %0d periods locked, %0d periods open with the VCO %0.3f MHz off",
+                               name, locked_periods, open_periods, offset_mhz));
+            if (settle_entries == 0)
+                fail($sformatf("%s: settle never entered, so the phase test was not reached", name));
+            if (settle_longest >= (32 << code))
+                fail($sformatf("%s: settle lasted %0d periods", name, settle_longest));
+            result = "held";
+        end
+
+        $display("case %s: code=%0d d_mhz=%+0.4f ratio=%+0.2f pull_mhz=%0.0f reset_ns=%0.2f closed_periods=%0d locked_periods=%0d open_periods=%0d settle_entries=%0d settle_longest=%0d result=%s",
+                 name, code, offset_mhz, ratio, pull_mhz, reset_pulse, closed, locked_periods, open_periods,
+                 settle_entries, settle_longest, result);
+        if (expect_lock) $display("case %s: reference ahead at lock %+0.3f ns", name, ahead);
+
+        next_period();
+        en = 1'b0;
+        for (int i = 0; i < 8 && pd !== 1'b1; i++) next_period();
+        if (pd !== 1'b1) fail($sformatf("%s: pd not high after en fell", name));
+        next_period();
+    endtask
+
+    // off frequency for at least a whole beat, so that every phase passes the
+    // detector, plus two windows, and never under four windows
+    function automatic int held_periods(input int code, input real ratio);
+        int window, beat;
+        window = QUIET_PERIODS + (32 << code);
+        beat = int'(F_VCO_MHZ / (ratio * resolvable_mhz(code)));
+        if (beat < 0) beat = -beat;
+        return beat + 2 * window > 4 * window ? beat + 2 * window : 4 * window;
+    endfunction
+
+    initial begin
+        #0.5 rst_n = 1'b0;
+        #0.5 monitoring = 1'b1;
+        #20 rst_n = 1'b1;
+        next_period();
+
+        for (int code = 0; code < 4; code++)
+            $display("resolvable error, settle code %0d (%0d periods): %0.3f MHz",
+                     code, 32 << code, resolvable_mhz(code));
+
+        // held off frequency at 1.5 resolvable errors
+        for (int code = 0; code < 4; code++) begin
+            run_case("above_fast", code, 1.5, 0.0, 0.0, 1.0, 0.3, 0.2, 1'b0, held_periods(code, 1.5));
+            run_case("above_slow", code, -1.5, 0.0, 0.0, 1.0, 0.3, 0.45, 1'b0, held_periods(code, 1.5));
+        end
+
+        // on frequency, with static phases either way and both pulse widths
+        // A lead longer than the reset pulse leaves the detector a period out
+        // of step after the divider's first edge, which the loop slips first.
+        run_case("on_aligned", 0, 0.0, 0.0, 500.0, 1.0, 0.3, 0.2, 1'b1, 400);
+        run_case("on_ref_ahead", 1, 0.0, -20.0, 500.0, 2.0, 0.3, 0.45, 1'b1, 400);
+        run_case("on_ref_behind", 2, 0.0, 20.0, 500.0, 0.1, 0.3, 0.45, 1'b1, 400);
+        run_case("on_slow_path", 3, 0.0, 0.0, 500.0, 2.5, 0.7, 0.45, 1'b1, 600);
+
+        // a quarter of the resolvable error is below resolution, and lock is declared
+        run_case("below_slow", 0, -0.25, 0.0, 0.0, 0.1, 0.3, 0.2, 1'b1, held_periods(0, 0.25));
+
+        $display("unknown_outputs = %0d", unknown_outputs);
+        $display("failures = %0d", failures + unknown_outputs);
+        $finish;
+    end
+
+    // bound on simulated time
+    initial begin
+        #400us;
+        $display("FAIL time limit reached");
+        $display("unknown_outputs = %0d", unknown_outputs);
+        $display("failures = %0d", failures + unknown_outputs + 1);
+        $finish;
+    end
+
+endmodule
