@@ -2,6 +2,9 @@ PYTHON ?= python3
 IVERILOG ?= iverilog
 SIGNOFF ?= signoff
 
+# the benches' commands import hallock from the tree, so that a fresh clone needs no install
+export PYTHONPATH := $(CURDIR)/python$(if $(PYTHONPATH),:$(PYTHONPATH))
+
 .PHONY: all rtl tables test wc
 
 all: rtl

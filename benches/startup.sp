@@ -1,8 +1,9 @@
 startup: small-signal loop gain of the core at resonance, then enable from pd high through the bias block
+.include cells/prescaler.spice
 .include models/coil.spice
 .include models/match.spice
 .options method=gear
-.param pd_start=0
+.param pd_start=0 band0=1 band1=0 vctrl_enable=0.55
 
 * supply and bias current
 vdd vdd 0 {vdd}
@@ -15,14 +16,14 @@ xen_inv en pd_src vdd 0 sg13g2_inv_4
 
 * static pins from bench sources through 1 kohm, the levels a kit buffer would hold
 vmute mute_src 0 {vdd}
-vb0 b0_src 0 {vdd}
-vb1 b1_src 0 0
+vb0 b0_src 0 {band0 * vdd}
+vb1 b1_src 0 {band1 * vdd}
 rmute mute_src mute 1k
 rb0 b0_src band0 1k
 rb1 b1_src band1 1k
 
 * control voltage through a resistance, with the loop filter's c2
-vctrl vctrl_src 0 0.55
+vctrl vctrl_src 0 {vctrl_enable}
 rctrl vctrl_src vctrl 1k
 cctrl vctrl 0 0.6p
 
@@ -41,25 +42,18 @@ xtank tank_p tank_n vctrl band0 band1 vb_tank 0 vco_tank
 xcoil tank_p tank_n coil
 xcp_load vb_cp vb_cp 0 0 sg13_lv_nmos w=5u l=0.5u
 
-* prescaler front end and first stage, as in the top netlist
-xcpre_p tank_p pre_clk_p cap_cmim w=8.1u l=8.1u
-xcpre_n tank_n pre_clk_n cap_cmim w=8.1u l=8.1u
-xrpre_p pre_clk_p pre_cm 0 rppd w=0.5u l=20u
-xrpre_n pre_clk_n pre_cm 0 rppd w=0.5u l=20u
-xrcm_p pre_q1_p pre_cm 0 rppd w=0.5u l=40u
-xrcm_n pre_q1_n pre_cm 0 rppd w=0.5u l=40u
-xpre1 pre_clk_p pre_clk_n pre_c2_p pre_c2_n pre_q1_p pre_q1_n en vb_div vdd 0 cml_div2 k=11 data=2
+* prescaler tap and first stage, the top's own subcircuit
+xpre tank_p tank_n pre_c2_p pre_c2_n vb_div vdd 0 prescaler_tap
 
 * top-level wire loads, as in the top netlist
 cw_inj_p inj_p 0 10f
 cw_inj_n inj_n 0 10f
-cw_pre_p pre_clk_p 0 5f
-cw_pre_n pre_clk_n 0 5f
 cw_vctrl vctrl 0 10f
 
-* unit test current for .ac, and start-up noise across the tank sized as in benches/tuning.sp
+* unit test current for .ac
 iac tank_n tank_p dc 0 ac 1
-itrn tank_p tank_n dc 0 trrandom(2 10p 0 1.2u 0)
+
+* start-up noise across the tank: a seeded pwl that the runner appends (hallock.noise)
 
 .control
 set wr_singlescale
@@ -94,11 +88,12 @@ foreach band 0 1 2 3
   let code = code + 1
 end
 
-* enable: pd falls at 2 ns, band 1 at 0.55 V
+* enable: pd falls at 2 ns; reset takes the pins and vctrl back to their parameters
 alterparam pd_start = 1
 reset
 save v(tank_p) v(tank_n) v(pd)
 tran 3p 60n 0 3p
 wrdata enable.dat v(tank_p) v(tank_n) v(pd)
+rusage tranpoints traniter trantime
 .endc
 .end

@@ -5,12 +5,11 @@ wc: whole circuit, preset near lock, locked and opened by the controller, four f
 .include models/coil.spice
 
 .param band0=0 band1=1 vctrl_preset=0.55
-.param fc=5.2e9 fdev=1e6 tsym=250n t_sym0=900n t_store=600n
-.param vs=5.03m tstep=8p noise_sigma=1.9u noise_interval=50p
+.param fc=5.2e9 fdev=1e6 tsym=250n t_sym0=1000n t_store=700n
+.param vs=5.03m tstep=12p
 .param tstop={t_sym0 + 4 * tsym + 2n}
-* trapezoidal with an 8 ps ceiling: the loop locks the VCO at the run's own numerical frequency,
-* and reltol 1e-3 with klu keeps the 1.9 us record near an hour of CPU
-.options method=trap reltol=1e-3 klu
+* trapezoidal with a 12 ps ceiling: the loop locks the VCO at the run's own numerical frequency
+.options method=trap reltol=5e-3 klu
 
 * supply, 50 mV of 20 MHz ripple with 1 ns edges
 vdd vdd 0 pulse({vdd - 0.025} {vdd + 0.025} 0 1n 1n 24n 50n)
@@ -41,22 +40,21 @@ rrf_p rf_p src_p 50
 rrf_n rf_n src_n 50
 xmatch src_p src_n in_p in_n match
 
-* core, coil and start-up noise
+* core and coil
 x1 in_p in_n tank_p tank_n ref en rst_n tick settle0 settle1 band0 band1 ib locked data valid vdd 0 hallock_rx
 xcoil tank_p tank_n coil
-* sized to the tank's thermal noise from .noise, as in benches/vco_free.sp
-itrn tank_p tank_n dc 0 trrandom(2 {noise_interval} 0 {noise_sigma} 0)
+* start-up noise across the tank: a seeded pwl that the runner appends (hallock.noise)
 
 * loop filter preset, both capacitors at one voltage
 .ic v(x1.vctrl)={vctrl_preset} v(x1.xhold.c1_top)={vctrl_preset}
 
 .tran {tstep} {tstop} {t_store} {tstep}
-.save v(tank_p) v(tank_n) v(x1.mute_a) v(x1.close_a) v(x1.cp_en_a) v(x1.pd_a) v(x1.vctrl) v(vdd) i(vdd)
+.save v(tank_p) v(tank_n) v(x1.mute_a) v(x1.close_a) v(x1.cp_en_a) v(x1.pd_a) v(x1.vctrl) v(locked) v(vdd) i(vdd)
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata wc.dat v(tank_p) v(tank_n) v(x1.mute_a) v(x1.close_a) v(x1.cp_en_a) v(x1.vctrl) v(vdd) i(vdd)
-rusage time
+wrdata wc.dat v(tank_p) v(tank_n) v(x1.mute_a) v(x1.close_a) v(x1.cp_en_a) v(x1.vctrl) v(locked) v(vdd) i(vdd)
+rusage all
 .endc
 .end

@@ -16,7 +16,6 @@ xmvco_off vbias_vco pd_b vdd vdd sg13_lv_pmos w=2u l=0.13u
 * cascode gate
 xmcn casc_n pref vdd vdd sg13_lv_pmos w=2u l=0.5u
 xmcd casc_n casc_n vss vss sg13_lv_nmos w=0.5u l=5u
-xmcn_off casc_n pd vss vss sg13_lv_nmos w=1u l=0.13u
 
 * pmos reference, 25 uA
 xmpr pref ibias vss vss sg13_lv_nmos w=4.3u l=1u
@@ -24,12 +23,12 @@ xmpd pref pref vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2
 xmpd_off pref pd_b vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * sourced currents: 50 uA lna, 25 uA pump, 25 uA divider diode
+* in power-down pref sits at vdd and stops them all; only the divider line, which has no
+* enable of its own in the stages, is pulled down
 xmlna vbias_lna pref vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4
 xmcp vbias_cp pref vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2
 xmdiv vbias_div pref vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2
 xmdivd vbias_div vbias_div vss vss sg13_lv_nmos w=2u l=0.5u
-xmlna_off vbias_lna pd vss vss sg13_lv_nmos w=1u l=0.13u
-xmcp_off vbias_cp pd vss vss sg13_lv_nmos w=1u l=0.13u
 xmdiv_off vbias_div pd vss vss sg13_lv_nmos w=1u l=0.13u
 
 * varactor gate level, flipped voltage follower, 0.80 V at tt
@@ -39,8 +38,6 @@ xmtb vbias_tank pref vdd vdd sg13_lv_pmos w=14u l=0.5u ng=2
 xmtf shunt ibias vbias_tank vbias_tank sg13_lv_pmos w=12u l=0.5u ng=3
 xmts shunt ibias vss vss sg13_lv_nmos w=1u l=1u
 xmtn vbias_tank shunt vss vss sg13_lv_nmos w=4u l=0.5u
-xmtn_off vbias_tank pd vss vss sg13_lv_nmos w=1u l=0.13u
-xmts_off shunt pd vss vss sg13_lv_nmos w=1u l=0.13u
 
 * estimated wire loads of the bias lines
 cw_vbias_vco vbias_vco vss 10f

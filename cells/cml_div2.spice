@@ -1,7 +1,7 @@
 * cml master-slave divide-by-2 with rppd loads
 * k sets the latch tail to k fingers of the 2u/0.5u bias diode (25k uA a latch)
 * data and latch set those pairs' widths against the clock pair's
-.subckt cml_div2 clk_p clk_n i_p i_n q_p q_n en vbias vdd vss k=4 data=1 latch=2
+.subckt cml_div2 clk_p clk_n i_p i_n q_p q_n vbias vdd vss k=4 data=1 latch=2
 
 * pair widths from the latch current
 * clock pairs at 10 uA/um a side with the clock balanced
@@ -16,17 +16,12 @@
 * load for 0.5 V single-ended swing
 .param lload={(20000/k-60)/258.5*1u}
 
-* enable: tail gates follow vbias or sit at vss
-xmi_n en_b en vss vss sg13_lv_nmos w=0.5u l=0.13u
-xmi_p en_b en vdd vdd sg13_lv_pmos w=1u l=0.13u
-xmg_n vbias en tail_gate vss sg13_lv_nmos w=1u l=0.13u
-xmg_p vbias en_b tail_gate vdd sg13_lv_pmos w=1u l=0.13u
-xmg_off tail_gate en_b vss vss sg13_lv_nmos w=1u l=0.13u
+* the bias block's power-down pulls vbias to vss, which stops both tails
 * holds the tail gates against kickback from the tails at twice the clock
-xcg tail_gate vss cap_cmim w=5u l=5u
+xcg vbias vss cap_cmim w=5u l=5u
 
 * master, transparent while clk_p is high
-xm_tail m_tail tail_gate vss vss sg13_lv_nmos w={2u*k} l=0.5u ng={k}
+xm_tail m_tail vbias vss vss sg13_lv_nmos w={2u*k} l=0.5u ng={k}
 xm_ct m_data clk_p m_tail vss sg13_lv_nmos w={wpair} l=0.13u ng=2
 xm_ch m_latch clk_n m_tail vss sg13_lv_nmos w={wpair} l=0.13u ng=2
 xm_dp i_n q_n m_data vss sg13_lv_nmos w={wdata} l=0.13u ng=2
@@ -37,7 +32,7 @@ xm_rp vdd i_p vss rppd w=1u l={lload}
 xm_rn vdd i_n vss rppd w=1u l={lload}
 
 * slave, transparent while clk_n is high
-xs_tail s_tail tail_gate vss vss sg13_lv_nmos w={2u*k} l=0.5u ng={k}
+xs_tail s_tail vbias vss vss sg13_lv_nmos w={2u*k} l=0.5u ng={k}
 xs_ct s_data clk_n s_tail vss sg13_lv_nmos w={wpair} l=0.13u ng=2
 xs_ch s_latch clk_p s_tail vss sg13_lv_nmos w={wpair} l=0.13u ng=2
 xs_dp q_n i_p s_data vss sg13_lv_nmos w={wdata} l=0.13u ng=2
@@ -58,5 +53,5 @@ cw_sd s_data vss 1f
 cw_sl s_latch vss 1f
 cw_mt m_tail vss 1f
 cw_st s_tail vss 1f
-cw_tg tail_gate vss 2f
+cw_tg vbias vss 2f
 .ends cml_div2

@@ -1,5 +1,6 @@
 * hallock receiver core
 * the coil and the input match are outside, on tank_p/tank_n and in_p/in_n
+.include cells/prescaler.spice
 .subckt hallock_rx in_p in_n tank_p tank_n ref en rst_n bit_tick settle0 settle1 band0 band1
 + ibias locked data data_valid vdd vss
 
@@ -11,21 +12,8 @@ xlna in_p in_n inj_p inj_n mute_a en_a vb_lna vdd vss lna
 xcore tank_p tank_n inj_p inj_n en_a vb_vco vdd vss vco_core
 xtank tank_p tank_n vctrl band0 band1 vb_tank vss vco_tank
 
-* prescaler tap, biased at the first stage's output common mode
-xcpre_p tank_p pre_clk_p cap_cmim w=8.1u l=8.1u
-xcpre_n tank_n pre_clk_n cap_cmim w=8.1u l=8.1u
-xrpre_p pre_clk_p pre_cm vss rppd w=0.5u l=20u
-xrpre_n pre_clk_n pre_cm vss rppd w=0.5u l=20u
-xrcm_p pre_q1_p pre_cm vss rppd w=0.5u l=40u
-xrcm_n pre_q1_n pre_cm vss rppd w=0.5u l=40u
-
-* prescaler, divide by 16, tails scaled down the chain
-xpre1 pre_clk_p pre_clk_n pre_c2_p pre_c2_n pre_q1_p pre_q1_n en_a vb_div vdd vss cml_div2 k=11 data=2
-xpre2 pre_c2_p pre_c2_n pre_c3_p pre_c3_n pre_q2_p pre_q2_n en_a vb_div vdd vss cml_div2 k=8 data=1
-xpre3 pre_c3_p pre_c3_n pre_c4_p pre_c4_n pre_q3_p pre_q3_n en_a vb_div vdd vss cml_div2 k=6 data=1
-xpre4 pre_c4_p pre_c4_n pre_i_p pre_i_n pre_q_p pre_q_n en_a vb_div vdd vss cml_div2 k=4 data=1
-xconv_i pre_i_p pre_i_n clk_i_a en_a vdd vss cml2cmos
-xconv_q pre_q_p pre_q_n clk_q_a en_a vdd vss cml2cmos
+* prescaler, divide by 16, with i and q brought to rail-to-rail
+xpre tank_p tank_n clk_i_a clk_q_a en_a vb_div vdd vss prescaler
 
 * phase detector, pump and hold
 xpfd ref_a fb_a up_a dn_a en_a vdd vss pfd
@@ -65,8 +53,6 @@ xout_en en_a l_pd vdd vss sg13g2_inv_4
 * estimated wire loads of the top-level routes
 cw_inj_p inj_p vss 10f
 cw_inj_n inj_n vss 10f
-cw_pre_p pre_clk_p vss 5f
-cw_pre_n pre_clk_n vss 5f
 cw_vctrl vctrl vss 10f
 cw_cp cp_out vss 5f
 cw_en en_a vss 20f

@@ -50,12 +50,12 @@ The plan was reviewed against the specification before any circuit was drawn, by
    * - 8
      - The lock detector sees only errors longer than a prescaler cycle, so lock is declared after 16 periods whatever the error, and a 10 to 20 MHz preset still holds 0.8 to 1.5 MHz when the loop opens at 48 periods.
      - Eats the open-step and detuning margins.
-     - Lock detection is a coarse frequency check, stated so in the RTL. The settle count is set by settle[1:0] (32 to 256 periods), and the whole-circuit bench presets the VCO within 1 MHz at its own corner and step.
-     - wc (open_error_mhz, preset_error_mhz); ``tests/test_controller_start.py`` for each settle code.
+     - Lock is declared from the divided phase in 22.5 degree steps, held through the quiet and settle counts (finding 14 below). The settle count is set by settle[1:0] (32 to 256 periods), and the whole-circuit bench presets the VCO within 1 MHz at its own corner and step.
+     - wc (open_error_mhz, preset_error_mhz); ``tests/test_controller_lock.py`` for each settle code.
    * - 9
      - Choosing the band nearest 5.2 GHz at mid-range leaves 15 MHz of margin per half-band, and at slow_cold an off-centre band reaches only 5.291 GHz at 0.85 V.
      - Blocks tuning_high at a corner.
-     - Each bench chooses, at its own corner, the band with the larger of the two end-point margins (``hallock.band``).
+     - The band of each process is the one with the larger of the two end-point margins at both of its temperatures (``hallock.band``), and the tuning bench prints the margins of every band at its corner.
      - tuning at every corner; ``tests/test_band.py``.
    * - 10
      - The varactors' channels add 0.25 to 0.5 pF to C2 on vctrl, and with the PFD's half-period lag the phase margin falls to 43.8 degrees at fast_cold, while a bench reading only the drawn filter reports 55.
@@ -72,3 +72,83 @@ The plan was reviewed against the specification before any circuit was drawn, by
      - Misses the hold_droop stretch row; limits packet length at hot.
      - Long-channel hold gate with half-size dummies, pump output parked at the dump level. The droop bench, the packet length against temperature and the T-switch with a unity-gain buffer come later.
      - Pending: the droop bench (20 us from the pump output at a rail, fast_cold at 85 C).
+
+Review of the first circuit
+---------------------------
+
+The first circuit was read as a whole against the plan, with short runs of the bias, LNA and core and of the controller against a VCO held off frequency. The table keeps each finding with its fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - 13
+     - From the source to the injection pair the LNA's mute took 21 dB at tt but 7.7 dB at slow_hot and 1.0 dB at slow_cold, because the NMOS shunt across the gates sat at the 0.59 V gate bias with 1.08 V on its gate.
+     - Blocks open_step and whole_corners in use.
+     - The shunt sits between two nodes held at ground by rhigh resistors and joined to the gates through cap_cmim, so its gate has the whole supply as drive and no body effect, and the LNA's bias is untouched by muting (``doc/failures/lna_mute.md``).
+     - lna_mute, a row of the project's own configuration, 20 dB or more at every corner (mute bench).
+   * - 14
+     - The controller opened the loop with the VCO held 5 to 20 MHz off, because UP and DN were sampled once per clk_i period and a drifting phase stayed unseen for 1 to 2.6 ns of each beat.
+     - Blocks band finding by lock detection; opens the loop outside the lock range.
+     - UP and DN are sampled on both edges of clk_i and clk_q, and lock is declared only when the divided phase has held within one step for the quiet and settle counts. The error each settle code can resolve is given in ``doc/controller.rst`` (6.77 to 1.19 MHz).
+     - ``tests/test_controller_lock.py``: the VCO held at 1.5 times each code's error, both ways, keeps locked low and the loop closed.
+   * - 15
+     - The top and six benches instantiated a first prescaler stage other than the verified one.
+     - Risks the division at slow_hot in every bench.
+     - The tank tap and first stage are one subcircuit (``prescaler_tap`` in ``cells/prescaler.spice``), used by the top's prescaler and by every bench that loads the tank.
+     - prescaler_division, a row of the project's own configuration: the prescaler bench runs the top's own ``prescaler`` at every corner.
+   * - 16
+     - Two failure notes described a 26-device phase detector that was not in the cells.
+     - Documents disagreed with the design.
+     - The detector in ``cells/pfd.spice`` is now two resettable true-single-phase flip-flops (24 devices), and ``doc/failures/pll_reset_pulse.md`` gives its pulse widths over the corners.
+     - ``benches/pfd_cp.sp`` hand runs at the four corners and two crossings, named in the note.
+   * - 17
+     - Presets were read 4 to 8 ns after start while the frequency still fell, so pushing was measured near 5.15 GHz at the slow corners, and slow_hot and slow_cold, one silicon, could take different bands.
+     - Figures taken at the wrong point; the band rule unchecked.
+     - Every bench takes the band of its process from ``hallock.band`` and searches vctrl for 5.2 GHz over 30 to 40 ns, after the drift has settled. Pushing and the lock range are taken within 5 MHz of 5.2 GHz.
+     - tuning at every corner in the process's band, with every band's margins printed; pushing and lockrange print their free-running frequency.
+   * - 18
+     - The whole-circuit run needed over 100 CPU minutes a corner against a budget of 22.
+     - Blocks whole_typical, whole_corners and active_power.
+     - A leaner top (the 84-device detector, the stages' enable networks, the converters and the bias block's spare switches taken out), start-up noise that ends once the VCO runs, and truncation error set by reltol since ngspice holds trtol at 1 with code models present.
+     - ``doc/cpu.rst``: each bench's CPU, time points and devices at tt, and the CI run's wall time.
+
+Second review of the plan
+-------------------------
+
+Four cases were raised by reading the plan and the specification. Each was run on the shortest bench that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - Case
+     - Failing case
+     - Outcome
+     - Fix as built
+     - Covered by
+   * - 1
+     - A varactor gate level near 1.05 V from a 1.08 V supply would follow the supply, and at 580 MHz/V a tenth of a supply change on it gives 58 MHz/V of pushing.
+     - Holds for the plan; already handled in the circuit.
+     - The level comes from a flipped voltage follower referenced to the bias block's input diode. It sits at 0.91 V at slow_cold and moves 3.5 mV per volt of supply there, about 2 MHz/V of pushing. The tuning and pushing benches include the bias block.
+     - varactor_level_supply, a row of the project's own configuration (bias_level bench, at most 10 mV/V at every corner).
+   * - 2
+     - With the band pins off, the controller opened the loop 30 MHz off frequency and went on to receive.
+     - Held; fixed.
+     - As finding 14: any phase movement in settle returns the controller to acquire and restarts both counts.
+     - ``tests/test_controller_lock.py``.
+   * - 3
+     - A band choice made again at each temperature can pass both slow corners though no one band works over 0 to 85 C.
+     - Held; fixed.
+     - As finding 17: one band per process, the same at slow_hot and slow_cold.
+     - tuning at slow_hot and slow_cold in the band of the ss process.
+   * - 4
+     - A 10 us bit is 812.5 reference periods, so half-bit sums of unequal length add the whole accumulated phase, and after about 200 bits at a 0.5 MHz offset zeros read as ones.
+     - Not built yet.
+     - The rule is written beside the bit decisions in ``rtl/controller.sv``: phase measured from its value at each bit_tick, equal numbers of samples in both halves, the odd one dropped.
+     - Pending (bit_decisions): the controller bench with 1000 random bits at offsets of plus and minus 0.5 MHz.

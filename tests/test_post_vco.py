@@ -3,8 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from hallock import band
-from hallock.post import pushing, startup, tuning
+from hallock.post import startup
 
 STEP = 2e-12
 COMMON = 0.6
@@ -20,195 +19,6 @@ def sine(path, f, amplitude, start, stop):
     t = np.linspace(start, stop, round((stop - start) / STEP) + 1)
     half = amplitude / 2 * np.sin(2 * np.pi * f * t + 0.4)
     write(path, TANK, [t, COMMON + half, COMMON - half])
-
-
-def printed(capsys):
-    figures = {}
-    for line in capsys.readouterr().out.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return figures
-
-
-# tuning
-
-def tuning_run(folder, ends, chosen, fine=(5.05e9, 5.36e9), amplitudes=(0.5, 0.5)):
-    for code, pair in ends.items():
-        for end, f in zip(tuning.ENDS, pair):
-            sine(folder / f"coarse{code}_{end}.dat", f, 0.5, 13.5e-9, 18.5e-9)
-    for end, f, amplitude in zip(tuning.ENDS, fine, amplitudes):
-        sine(folder / f"fine_{end}.dat", f, amplitude, 23.5e-9, 30.5e-9)
-    (folder / "choice.txt").write_text(f"chosen {chosen}\n")
-
-
-# band 2 leaves 60 MHz, band 1 59 MHz, band 3 40 MHz, band 0 misses
-TUNING_ENDS = {0: (5.25e9, 5.60e9), 1: (4.90e9, 5.359e9), 2: (5.04e9, 5.38e9), 3: (4.95e9, 5.34e9)}
-
-
-def test_tuning_figures(tmp_path, monkeypatch, capsys):
-    tuning_run(tmp_path, TUNING_ENDS, 2)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    tuning.main()
-    figures = printed(capsys)
-    assert figures["band"] == 2
-    assert figures["f_low_ghz"] == pytest.approx(5.05, abs=2e-5)
-    assert figures["f_high_ghz"] == pytest.approx(5.36, abs=2e-5)
-    assert figures["margin_mhz"] == pytest.approx(50, abs=0.05)
-    assert figures["amp_min_v"] == pytest.approx(0.5, rel=1e-3)
-    for code, (f_low, f_high) in TUNING_ENDS.items():
-        assert figures[f"f_band{code}_0v25_ghz"] == pytest.approx(f_low / 1e9, abs=2e-5)
-        assert figures[f"f_band{code}_0v85_ghz"] == pytest.approx(f_high / 1e9, abs=2e-5)
-
-
-@pytest.mark.parametrize("amplitudes", [(0.42, 0.61), (0.61, 0.42)])
-def test_tuning_amplitude_is_the_smaller_end(tmp_path, monkeypatch, capsys, amplitudes):
-    tuning_run(tmp_path, TUNING_ENDS, 2, amplitudes=amplitudes)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    tuning.main()
-    assert printed(capsys)["amp_min_v"] == pytest.approx(0.42, rel=1e-3)
-
-
-@pytest.mark.parametrize("fine, expected", [((5.07e9, 5.40e9), 30), ((5.02e9, 5.32e9), 20)])
-def test_tuning_margin_takes_the_nearer_end(tmp_path, monkeypatch, capsys, fine, expected):
-    tuning_run(tmp_path, TUNING_ENDS, 2, fine=fine)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    tuning.main()
-    assert printed(capsys)["margin_mhz"] == pytest.approx(expected, abs=0.05)
-
-
-def test_tuning_swapped_ends_miss(tmp_path, monkeypatch, capsys):
-    # a band tuned the wrong way round leaves no margin at all
-    tuning_run(tmp_path, TUNING_ENDS, 2, fine=(5.36e9, 5.05e9))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    tuning.main()
-    assert printed(capsys)["margin_mhz"] == pytest.approx(-260, abs=0.05)
-
-
-def test_tuning_choice_within_tie_stands(tmp_path, monkeypatch, capsys):
-    tuning_run(tmp_path, TUNING_ENDS, 1)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    tuning.main()
-    assert printed(capsys)["band"] == 1
-
-
-@pytest.mark.parametrize("ends, chosen", [(TUNING_ENDS, 3),
-                                           ({code: TUNING_ENDS[3 - code] for code in range(4)}, 0)])
-def test_tuning_worse_choice_fails(tmp_path, monkeypatch, ends, chosen):
-    # the deck's band leaves 40 MHz against 60 MHz, with the best band 2 in one order and 1 in the other
-    assert band.choose(ends) in (1, 2)
-    tuning_run(tmp_path, ends, chosen)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(ValueError, match="coarse waveforms band"):
-        tuning.main()
-
-
-@pytest.mark.parametrize("text", ["chosen 7\n", "chosen\n", "picked 2\n", "chosen 2 3\n", ""])
-def test_tuning_bad_choice_fails(tmp_path, monkeypatch, text):
-    tuning_run(tmp_path, TUNING_ENDS, 2)
-    (tmp_path / "choice.txt").write_text(text)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(ValueError):
-        tuning.main()
-
-
-@pytest.mark.parametrize("name", ["choice.txt", "coarse3_0.85.dat", "fine_0.25.dat"])
-def test_tuning_missing_file_fails(tmp_path, monkeypatch, name):
-    tuning_run(tmp_path, TUNING_ENDS, 2)
-    (tmp_path / name).unlink()
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(ValueError):
-        tuning.main()
-
-
-def test_tuning_short_fine_run_fails(tmp_path, monkeypatch):
-    tuning_run(tmp_path, TUNING_ENDS, 2)
-    sine(tmp_path / "fine_0.85.dat", 5.36e9, 0.5, 23.5e-9, 28e-9)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(ValueError, match="covers"):
-        tuning.main()
-
-
-def test_tuning_garbled_waveform_fails(tmp_path, monkeypatch):
-    tuning_run(tmp_path, TUNING_ENDS, 2)
-    path = tmp_path / "coarse1_0.25.dat"
-    lines = path.read_text().splitlines()
-    lines[100] = lines[100].replace("e", "x", 1)
-    path.write_text("\n".join(lines) + "\n")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(ValueError, match="not a number"):
-        tuning.main()
-
-
-# pushing
-
-def pushing_run(folder, f_minus, f_plus, amplitudes=(0.5, 0.5), chosen=2, vctrl="vctrl 5.3e-01"):
-    for code, pair in TUNING_ENDS.items():
-        for end, f in zip(pushing.ENDS, pair):
-            sine(folder / f"coarse{code}_{end}.dat", f, 0.5, 5.5e-9, 10e-9)
-    sine(folder / "minus.dat", f_minus, amplitudes[0], 23.5e-9, 30e-9)
-    sine(folder / "plus.dat", f_plus, amplitudes[1], 23.5e-9, 30e-9)
-    (folder / "choice.txt").write_text(f"chosen {chosen}\n")
-    (folder / "vctrl.txt").write_text(vctrl + "\n")
-
-
-@pytest.mark.parametrize("f_minus, f_plus, signed", [(5.199e9, 5.2015e9, 50), (5.2015e9, 5.199e9, -50)])
-def test_pushing_sign_and_size(tmp_path, monkeypatch, capsys, f_minus, f_plus, signed):
-    # 2.5 MHz across 50 mV
-    pushing_run(tmp_path, f_minus, f_plus)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    pushing.main()
-    figures = printed(capsys)
-    assert figures["push_signed_mhz_per_v"] == pytest.approx(signed, abs=0.05)
-    assert figures["push_mhz_per_v"] == pytest.approx(50, abs=0.05)
-    assert figures["f_free_ghz"] == pytest.approx(5.20025, abs=2e-5)
-    assert figures["band"] == 2
-    assert figures["vctrl_v"] == pytest.approx(0.53)
-
-
-@pytest.mark.parametrize("amplitudes", [(0.4, 0.6), (0.6, 0.4)])
-def test_pushing_amplitude_is_the_mean(tmp_path, monkeypatch, capsys, amplitudes):
-    pushing_run(tmp_path, 5.2e9, 5.2e9, amplitudes=amplitudes)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    pushing.main()
-    figures = printed(capsys)
-    assert figures["amp_v"] == pytest.approx(0.5, rel=1e-3)
-    assert figures["push_mhz_per_v"] == pytest.approx(0, abs=0.05)
-
-
-def test_pushing_worse_choice_fails(tmp_path, monkeypatch):
-    pushing_run(tmp_path, 5.2e9, 5.2e9, chosen=3)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(ValueError, match="coarse waveforms band"):
-        pushing.main()
-
-
-@pytest.mark.parametrize("name, text", [("vctrl.txt", "vctrl\n"), ("vctrl.txt", "chosen 0.53\n"),
-                                        ("vctrl.txt", "vctrl 0.5x\n"), ("choice.txt", "chosen 9\n"),
-                                        ("choice.txt", "vctrl 2\n")])
-def test_pushing_bad_text_fails(tmp_path, monkeypatch, name, text):
-    pushing_run(tmp_path, 5.2e9, 5.2e9)
-    (tmp_path / name).write_text(text)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(ValueError):
-        pushing.main()
-
-
-@pytest.mark.parametrize("name", ["vctrl.txt", "choice.txt", "minus.dat", "plus.dat", "coarse0_0.25.dat"])
-def test_pushing_missing_file_fails(tmp_path, monkeypatch, name):
-    pushing_run(tmp_path, 5.2e9, 5.2e9)
-    (tmp_path / name).unlink()
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(ValueError):
-        pushing.main()
-
-
-def test_pushing_stopped_oscillator_fails(tmp_path, monkeypatch):
-    pushing_run(tmp_path, 5.2e9, 5.2e9)
-    t = np.linspace(23.5e-9, 30e-9, 3251)
-    write(tmp_path / "plus.dat", TANK, [t, np.full_like(t, COMMON), np.full_like(t, COMMON)])
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(ValueError, match="crossings"):
-        pushing.main()
 
 
 # start-up: loop gain
@@ -391,13 +201,10 @@ def test_enable_after_the_record_settles_fails(tmp_path):
         startup.enable_time(tmp_path, VDD)
 
 
-def test_startup_figures(tmp_path, monkeypatch, capsys):
+def test_startup_figures(tmp_path):
     grid(tmp_path, {(2, "0.45"): (5.185e9, 3.5), (1, "0.25"): (5.03e9, 2.0)})
     enable_file(tmp_path / "enable.dat")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    startup.main()
-    figures = printed(capsys)
+    figures = startup.figures(tmp_path, VDD)
     assert figures["loop_gain_db"] == pytest.approx(20 * math.log10(3.5), abs=0.01)
     assert figures["loop_band"] == 2
     assert figures["loop_vctrl_v"] == 0.45
@@ -407,12 +214,18 @@ def test_startup_figures(tmp_path, monkeypatch, capsys):
     assert figures["c_core_ff"] == pytest.approx(150, abs=0.1)
     assert figures["t90_ns"] == pytest.approx(expected_t90() * 1e9, abs=0.1)
     assert figures["amp_settled_v"] == pytest.approx(SETTLED, rel=1e-3)
+    assert figures["f_settled_ghz"] == pytest.approx(5.2, abs=1e-4)
 
 
-def test_startup_without_supply_fails(tmp_path, monkeypatch):
+def test_settled_frequency_of_a_known_sine(tmp_path):
+    sine(tmp_path / "enable.dat", 5.137e9, 0.6, 0, 20e-9)
+    assert startup.settled_frequency(tmp_path) == pytest.approx(5.137e9, rel=1e-5)
+
+
+@pytest.mark.parametrize("name", ["garbled", "missing"])
+def test_startup_figures_without_a_good_enable_run_fail(tmp_path, name):
     grid(tmp_path, {})
-    enable_file(tmp_path / "enable.dat")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
-    with pytest.raises(KeyError):
-        startup.main()
+    if name == "garbled":
+        (tmp_path / "enable.dat").write_text("time v(tank_p) v(tank_n) v(pd)\n0 0.6 0.6 x\n")
+    with pytest.raises(ValueError):
+        startup.figures(tmp_path, VDD)

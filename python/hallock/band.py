@@ -1,7 +1,5 @@
 """Band choice by end-point margins over the control range."""
 
-import pathlib
-
 F_LOW_MAX = 5.1e9
 F_HIGH_MIN = 5.3e9
 VCTRL_LOW = 0.25
@@ -20,12 +18,13 @@ def choose(ends):
     return max(sorted(ends), key=lambda code: margin(*ends[code]))
 
 
-def deck_choice(folder):
-    """The band that a deck chose and wrote as 'chosen N' in choice.txt."""
-    path = pathlib.Path(folder) / "choice.txt"
-    if not path.is_file():
-        raise ValueError(f"{path}: missing")
-    fields = path.read_text().split()
-    if len(fields) != 2 or fields[0] != "chosen":
-        raise ValueError(f"{path}: unreadable {fields}")
-    return int(float(fields[1]))
+# the band of each process, chosen once from the tuning bench's end-point margins at every
+# corner of that process, so that slow_hot and slow_cold, one silicon, share one band
+PROCESS_BAND = {"tt": 1, "ss": 1, "ff": 1}
+
+
+def for_process(process):
+    """The band code that every bench at a corner of this process uses."""
+    if process not in PROCESS_BAND:
+        raise ValueError(f"no band for process {process!r}")
+    return PROCESS_BAND[process]

@@ -28,14 +28,16 @@ class Corner:
         self.header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
         self.netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
         self.name = os.environ.get("SIGNOFF_CORNER", "")
+        self.process = os.environ.get("SIGNOFF_PROCESS", "")
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise SystemExit(f"{path}: missing")
 
-    def compose(self, deck, params=None):
+    def compose(self, deck, params=None, extra=()):
         """The deck with the corner's header and cells; params are .param overrides,
-        except "options", which replaces the deck's .options line."""
+        except "options", which replaces the deck's .options line; extra lines
+        (sources that the runner writes) go before .end."""
         params = dict(params or {})
         options = params.pop("options", None)
         lines = (ROOT / deck).read_text().splitlines()
@@ -53,13 +55,14 @@ class Corner:
             body.extend(inline(line))
         for name, value in params.items():
             body.append(f".param {name}={value}")
+        body.extend(extra)
         body.append(".end")
         return "\n".join(body) + "\n"
 
-    def run(self, deck, name, params=None, timeout=3600):
+    def run(self, deck, name, params=None, timeout=3600, extra=()):
         """Run one deck in SIGNOFF_DIR/name; return (log, folder)."""
         folder = self.folder / name
-        log = spice.run(self.compose(deck, params), folder, name="run", timeout=timeout)
+        log = spice.run(self.compose(deck, params, extra), folder, name="run", timeout=timeout)
         return log, folder
 
 
@@ -92,3 +95,13 @@ def tank_frequency(folder, start, stop, file="tank.dat"):
     data = freq.load(pathlib.Path(folder) / file)
     t = data["time"]
     return freq.frequency(t, data["v(tank_p)"] - data["v(tank_n)"], start, stop)
+
+
+def tank_amplitude(folder, start, stop, file="tank.dat"):
+    """Peak of the differential tank voltage over [start, stop]."""
+    data = freq.load(pathlib.Path(folder) / file)
+    t = data["time"]
+    inside = (t >= start) & (t <= stop)
+    if not inside.any():
+        raise ValueError(f"{folder}: no samples between {start!r} and {stop!r} s")
+    return float(abs(data["v(tank_p)"][inside] - data["v(tank_n)"][inside]).max())

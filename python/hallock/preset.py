@@ -1,28 +1,27 @@
-"""Band and control-voltage preset of the free-running VCO at a bench's own corner.
+"""Control-voltage preset of the free-running VCO at a bench's own corner.
 
-Frequencies are only compared between runs at one fixed step, because the
-integration lowers an LC oscillator's frequency by about (w h)^2/12. The band
-choice uses short runs at BAND_STEP; the control-voltage search runs at the
-caller's own step and settles for longer, so that its result holds for the
-caller's deck at that step.
+The band is the one that hallock.band gives for the corner's process, since a
+part's band is chosen once. The control voltage is searched at the caller's
+own step, because the integration lowers an LC oscillator's frequency by
+about (w h)^2/12, and measured after the start-up drift has settled, so that
+the result holds for the caller's deck at that step.
 """
 
 import dataclasses
 import math
 
-from hallock import band, bench
+from hallock import band, bench, noise
 
 DECK = "benches/vco_free.sp"
 CODES = (0, 1, 2, 3)
 
-# 3 ps ran faster than 5 ps here: at 5 ps the error control cut the step below 3 ps anyway
-BAND_STEP = 3e-12
-BAND_STOP = 8e-9
-BAND_WINDOW = 4e-9
-
 SEARCH_STOP = 40e-9
+# the vco runs from the start of these runs and has built up well before this
+NOISE_STOP = 20e-9
 SEARCH_WINDOW = 10e-9
 SEARCH_COUNT = 6
+VCTRL_START = 0.55
+VCTRL_SECOND = 0.05
 
 
 class PresetError(RuntimeError):
@@ -35,7 +34,6 @@ class Preset:
     vctrl: float
     frequency: float
     step: float
-    ends: dict
 
 
 def pins(code):
@@ -55,32 +53,8 @@ def free_frequency(corner, name, code, vctrl, step, stop, window, deck=DECK, par
         "tstop": f"{stop * 1e9:g}n",
         "tsave": f"{max(stop - window - 1e-9, 0) * 1e9:g}n",
     }
-    _, folder = corner.run(deck, name, values)
+    _, folder = corner.run(deck, name, values, extra=noise.tank_current(NOISE_STOP))
     return bench.tank_frequency(folder, stop - window, stop)
-
-
-def choose_band(corner, step=BAND_STEP, stop=BAND_STOP, window=BAND_WINDOW, deck=DECK, params=None):
-    """Every band at both ends of the control range; the band of largest end-point margin."""
-    ends = {}
-    for code in CODES:
-        low, high = (free_frequency(corner, f"band{code}_{vctrl:g}", code, vctrl, step, stop, window,
-                                    deck, params)
-                     for vctrl in (band.VCTRL_LOW, band.VCTRL_HIGH))
-        ends[code] = (low, high)
-        print(f"preset: band {code} runs {low / 1e9:.4f} to {high / 1e9:.4f} GHz, "
-              f"margin {band.margin(low, high) / 1e6:+.1f} MHz ({step * 1e12:g} ps step)")
-    code = band.choose(ends)
-    print(f"preset: band {code} chosen")
-    return code, ends
-
-
-def interpolate(ends, target):
-    """Control voltage for target on the straight line through a band's two ends, kept in range."""
-    low, high = ends
-    if not (math.isfinite(low) and math.isfinite(high)) or high == low:
-        raise PresetError(f"band ends {low!r} and {high!r} Hz give no slope")
-    vctrl = band.VCTRL_LOW + (target - low) / (high - low) * (band.VCTRL_HIGH - band.VCTRL_LOW)
-    return min(max(vctrl, band.VCTRL_LOW), band.VCTRL_HIGH)
 
 
 def secant(measure, target, first, second, tolerance, count, low=-math.inf, high=math.inf):
@@ -139,11 +113,9 @@ def secant(measure, target, first, second, tolerance, count, low=-math.inf, high
     return x, e + target
 
 
-def find_vctrl(corner, code, ends, target, step, tolerance=1e6, count=SEARCH_COUNT,
+def find_vctrl(corner, code, target, step, tolerance=1e6, count=SEARCH_COUNT,
                stop=SEARCH_STOP, window=SEARCH_WINDOW, deck=DECK, params=None):
     """Control voltage for target in band code, at the caller's step."""
-    start = interpolate(ends, target)
-    second = start + (0.02 if start < 0.5 else -0.02)
     calls = 0
 
     def measure(vctrl):
@@ -154,23 +126,16 @@ def find_vctrl(corner, code, ends, target, step, tolerance=1e6, count=SEARCH_COU
               f"({step * 1e12:g} ps step)")
         return found
 
-    vctrl, found = secant(measure, target, start, second, tolerance, count, low=0.0, high=corner.vdd)
+    vctrl, found = secant(measure, target, VCTRL_START, VCTRL_START + VCTRL_SECOND, tolerance,
+                          count, low=0.0, high=corner.vdd)
     print(f"preset: vctrl {vctrl:.5f} V within {abs(found - target) / 1e6:.3f} MHz "
           f"after {calls} runs")
     return vctrl, found
 
 
 def search(corner, target, step, tolerance=1e6, count=SEARCH_COUNT, deck=DECK, params=None):
-    """Band by end-point margins, then vctrl for target at step; a Preset."""
-    code, ends = choose_band(corner, deck=deck, params=params)
-    vctrl, found = find_vctrl(corner, code, ends[code], target, step, tolerance, count,
-                              deck=deck, params=params)
-    return Preset(band=code, vctrl=vctrl, frequency=found, step=step, ends=ends)
-
-
-def rough(corner, target, deck=DECK, params=None):
-    """Band by end-point margins and vctrl interpolated from its ends, with no further run."""
-    code, ends = choose_band(corner, deck=deck, params=params)
-    vctrl = interpolate(ends[code], target)
-    print(f"preset: vctrl {vctrl:.4f} V interpolated for {target / 1e9:.4f} GHz")
-    return Preset(band=code, vctrl=vctrl, frequency=math.nan, step=BAND_STEP, ends=ends)
+    """The process's band, then vctrl for target at step; a Preset."""
+    code = band.for_process(corner.process)
+    print(f"preset: band {code} for process {corner.process}")
+    vctrl, found = find_vctrl(corner, code, target, step, tolerance, count, deck=deck, params=params)
+    return Preset(band=code, vctrl=vctrl, frequency=found, step=step)

@@ -26,6 +26,7 @@ CMIM_EDGE = 40e-18
 BIAS_UA = 25.0
 STAGES_K = (11, 8, 6, 4)
 STAGES_DATA = (2, 1, 1, 1)
+STAGES_LATCH = (1, 2, 2, 2)
 SWING = 0.5
 PAIR_UM_PER_K = 0.625
 COUPLING_F = 100e-15
@@ -75,27 +76,25 @@ def trip_point(corner, ratio, length=0.26):
 def prescaler():
     print("cml_div2, per stage: tail k fingers of the 2u/0.5u diode")
     total = 0.0
-    for k, data in zip(STAGES_K, STAGES_DATA):
+    for k, data, latch in zip(STAGES_K, STAGES_DATA, STAGES_LATCH):
         latch_ua = BIAS_UA * k
         total += 2 * latch_ua
         pair = PAIR_UM_PER_K * k
         load = SWING / (latch_ua * 1e-6)
-        print(f"  k={k:2d}: latch {latch_ua:5.0f} uA, latch and clock pairs {pair:.2f} um, "
-              f"data pairs {data * pair:.2f} um, "
+        print(f"  k={k:2d}: latch {latch_ua:5.0f} uA, clock pairs {pair:.2f} um, "
+              f"data pairs {data * pair:.2f} um, latch pairs {latch * pair:.2f} um, "
               f"load {load:6.0f} ohm = rppd 1u x {rppd_length(1, load):.2f} um")
     print(f"  chain {total / 1000:.3f} mA nominal")
 
     density = BIAS_UA / 4 / PAIR_UM_PER_K
-    data_density = density / STAGES_DATA[0]
-    print(f"  balanced clock: latch devices at {density:.1f} uA/um, first-stage data devices "
-          f"at {data_density:.1f} uA/um")
+    print(f"  balanced clock: a device of width factor 1 carries {density:.1f} uA/um")
     for corner in CORNERS:
         table = tables.load("nmos", 0.13, corner=corner, vds=0.3, folder=TABLES)
-        latch = tables.at_density(table, density * 1e-6)
-        data = tables.at_density(table, data_density * 1e-6)
-        print(f"  {corner:9s}: latch gm/id {latch['gm_id']:.1f}, loop gain "
-              f"{latch['gm_id'] * SWING / 4:.2f}, vgs {latch['vgs']:.3f} V; first data gm/id "
-              f"{data['gm_id']:.1f}, gain {data['gm_id'] * SWING / 4:.2f}")
+        gains = []
+        for factor in (1, 2):
+            point = tables.at_density(table, density / factor * 1e-6)
+            gains.append(f"x{factor}: gm/id {point['gm_id']:.1f}, gain {point['gm_id'] * SWING / 4:.2f}")
+        print(f"  {corner:9s}: " + "; ".join(gains))
 
     side = cmim_side(COUPLING_F)
     clock_um = 2 * PAIR_UM_PER_K * STAGES_K[0]
@@ -122,16 +121,11 @@ def converter():
 
 
 def detector():
-    print("pfd reset pulse")
-    r = rppd(0.5, 24.5)
-    c = cmim(2.6, 2.6)
-    print(f"  rc: rppd 0.5u x 24.5u {r / 1e3:.1f} kohm, cap_cmim 2.6u {c * 1e15:.1f} fF, "
-          f"ln2 rc {math.log(2) * r * c * 1e12:.0f} ps before the inverter gates")
+    print("pfd reset pulse: gate delays of the flip-flops and the reset nands, no rc")
     typical = fo4_ps("tt")
     for corner in CORNERS:
         print(f"  {corner:9s}: fo4 {fo4_ps(corner):.1f} ps, {fo4_ps(corner) / typical:.2f} of tt")
-    print("  passives move 0.81 to 1.21 of nominal rc over the bcs and wcs corners, gates "
-          "0.69 to 1.55, so the set side carries as many gate delays as the reset side")
+    print("  the pulse follows the fo4 spread, so it is widest at the slow corners")
 
 
 def pump():

@@ -1,24 +1,31 @@
 """Whole-circuit run at one corner.
 
-The free-running search of hallock.preset picks the band and the control
-voltage for 64 x 81.25 MHz at the run's own step; benches/wc.sp then lets the
-co-simulated controller lock the loop, open it and unmute the LNA, and four
-250 ns symbols alternate at plus and minus 1 MHz under supply ripple.
+The process's band is taken and the free-running search of hallock.preset
+finds the control voltage for 64 x 81.25 MHz at the run's own step;
+benches/wc.sp then lets the co-simulated controller lock the loop, open it
+and unmute the LNA, and four 250 ns symbols alternate at plus and minus
+1 MHz under supply ripple.
 """
 
 import numpy as np
 
-from hallock import bench, freq
+from hallock import bench, freq, noise
 
 F_CARRIER = 64 * 81.25e6
 F_DEVIATION = 1e6
 SYMBOL = 250e-9
 LAST = 150e-9
 SYMBOLS = (1, -1, 1, -1)
-STEP = 8e-12
-# the whole-circuit deck's integration, which the free-running search shares
-OPTIONS = "method=trap reltol=1e-3 klu"
+# the whole-circuit deck's integration, which the free-running search shares; with
+# code models present ngspice holds trtol at 1, so reltol sets the truncation error, and
+# 5e-3 lets most steps reach the 12 ps ceiling once the start-up noise has ended
+STEP = 12e-12
+OPTIONS = "method=trap reltol=5e-3 klu"
 GUARD_SETTLE = 5e-9
+T_SYM0 = 1000e-9
+# the core is enabled when pd falls, about 50 ns after en
+NOISE_START = 30e-9
+NOISE_STOP = 150e-9
 
 
 def symbol_errors(t, tank, start, symbols=SYMBOLS, carrier=F_CARRIER, deviation=F_DEVIATION):
@@ -71,7 +78,7 @@ def main():
 
     corner = bench.Corner()
     choice = preset.search(corner, F_CARRIER, STEP, params={"options": OPTIONS})
-    t_sym0 = 900e-9
+    t_sym0 = T_SYM0
     params = {
         "band0": choice.band & 1,
         "band1": choice.band >> 1,
@@ -80,7 +87,8 @@ def main():
         "t_sym0": f"{t_sym0 * 1e9:g}n",
         "options": OPTIONS,
     }
-    log, folder = corner.run("benches/wc.sp", "wc", params)
+    log, folder = corner.run("benches/wc.sp", "wc", params,
+                             extra=noise.tank_current(NOISE_STOP, start=NOISE_START))
     figures = measure(freq.load(folder / "wc.dat"), t_sym0, corner.vdd)
 
     print(f"band = {choice.band}")

@@ -1,30 +1,26 @@
-"""Phase margin of the closed loop from benches/pll_stability.sp.
+"""Phase margin of the closed loop from the runs of hallock.command.pll_stability.
 
 The open-loop gain is Icp Z(s) Kvco / (N s) exp(-s T_ref / 2): the pump current
-into the filter's measured impedance at vctrl, the VCO gain in Hz/V on the
-chosen band, the divide-by-64, and the PFD's half-period lag. The margin is the
-smaller of the two taken with the up and the down current.
+into the filter's measured impedance at vctrl, the VCO gain in Hz/V at the
+locking control voltage, the divide-by-64, and the PFD's half-period lag. The
+margin is the smaller of the two taken with the up and the down current.
 """
 
-import os
+import math
 import pathlib
-import sys
 
 import numpy as np
 
-from hallock import band, freq
+from hallock import freq
 
 DIVIDE = 64
 F_REF = 81.25e6
-BAND_WINDOW = (8e-9, 12e-9)
-GAIN_WINDOW = (14e-9, 18e-9)
-ENDS = ("0.25", "0.85")
-LEVELS = (0.45, 0.65)
 UP_WINDOW = (3.5e-9, 5e-9)
 DN_WINDOW = (26.5e-9, 28e-9)
-FIT_MAX_HZ = 30e6
+# the fit only reports the parts; it stops at 10 MHz because the varactors' channels, near
+# threshold at a low locking vctrl, add a loss above that which the model leaves out
+FIT_MAX_HZ = 10e6
 FIT_TOLERANCE = 0.02
-TIE = 2e6
 
 
 def open_loop(f, z, icp, kvco, divide=DIVIDE, f_ref=F_REF):
@@ -134,55 +130,41 @@ def pump_currents(path, up_window=UP_WINDOW, dn_window=DN_WINDOW):
     return i_up, i_dn, float(np.mean(vctrl[inside]))
 
 
-def tank_frequency(path, window=BAND_WINDOW):
-    data = freq.load(path)
-    return freq.frequency(data["time"], data["v(tank_p)"] - data["v(tank_n)"], *window)
-
-
 def worst_margin(f, z, currents, kvco):
     """Smallest margin over the given pump currents: (margin, crossover, current)."""
     results = [margin(f, z, icp, kvco) + (icp,) for icp in currents]
     return min(results, key=lambda result: result[0])
 
 
-def main():
-    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-
-    ends = {code: tuple(tank_frequency(folder / f"band{code}_{end}.dat") for end in ENDS)
-            for code in range(4)}
-    best = band.choose(ends)
-    chosen = band.deck_choice(folder)
-    if chosen not in ends:
-        raise ValueError(f"deck chose band {chosen}")
-    if band.margin(*ends[chosen]) < band.margin(*ends[best]) - TIE:
-        raise ValueError(f"deck chose band {chosen}, the waveforms band {best}")
-
-    f_levels = [tank_frequency(folder / f"gain_{level}.dat", GAIN_WINDOW) for level in LEVELS]
-    kvco = (f_levels[1] - f_levels[0]) / (LEVELS[1] - LEVELS[0])
+def vco_gain(levels, frequencies):
+    """Slope in Hz/V between two free-running runs at the control voltages levels."""
+    (v_low, v_high), (f_low, f_high) = levels, frequencies
+    values = (v_low, v_high, f_low, f_high)
+    if not all(math.isfinite(value) for value in values):
+        raise ValueError(f"levels {levels!r} and frequencies {frequencies!r} must be finite")
+    if v_low == v_high:
+        raise ValueError(f"both runs at {v_low!r} V give no slope")
+    kvco = (f_high - f_low) / (v_high - v_low)
     if kvco <= 0:
-        raise ValueError(f"vco gain {kvco / 1e9:.3f} GHz/V is not positive")
+        raise ValueError(f"vco gain {kvco / 1e9:.4f} GHz/V is not positive")
+    return kvco
 
+
+def loop_figures(folder, kvco):
+    """Margin and filter figures from pump.dat and vctrl_ac.dat in folder, at VCO gain kvco."""
+    folder = pathlib.Path(folder)
     i_up, i_dn, vctrl_mean = pump_currents(folder / "pump.dat")
     f, y = load_admittance(folder / "vctrl_ac.dat")
     c_vctrl, r, c1 = fit_filter(f, y)
     phase_margin, crossover, icp = worst_margin(f, 1 / y, (i_up, i_dn), kvco)
-
-    print(f"band = {chosen}")
-    print(f"phase_margin_deg = {phase_margin:.2f}")
-    print(f"crossover_mhz = {crossover / 1e6:.3f}")
-    print(f"icp_ua = {icp * 1e6:.2f}")
-    print(f"icp_up_ua = {i_up * 1e6:.2f}")
-    print(f"icp_dn_ua = {i_dn * 1e6:.2f}")
-    print(f"pump_vctrl_v = {vctrl_mean:.4f}")
-    print(f"kvco_ghz_per_v = {kvco / 1e9:.4f}")
-    print(f"f_mid_ghz = {np.mean(f_levels) / 1e9:.5f}")
-    print(f"c_vctrl_pf = {c_vctrl * 1e12:.4f}")
-    print(f"r_filter_kohm = {r / 1e3:.3f}")
-    print(f"c1_pf = {c1 * 1e12:.3f}")
-
-
-if __name__ == "__main__":
-    try:
-        main()
-    except ValueError as error:
-        sys.exit(f"pll_stability: {error}")
+    return {
+        "phase_margin_deg": phase_margin,
+        "crossover_mhz": crossover / 1e6,
+        "icp_ua": icp * 1e6,
+        "icp_up_ua": i_up * 1e6,
+        "icp_dn_ua": i_dn * 1e6,
+        "pump_vctrl_v": vctrl_mean,
+        "c_vctrl_pf": c_vctrl * 1e12,
+        "r_filter_kohm": r / 1e3,
+        "c1_pf": c1 * 1e12,
+    }

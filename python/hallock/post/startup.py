@@ -1,4 +1,4 @@
-"""Start-up figures from benches/startup.sp.
+"""Start-up figures from the runs of hallock.command.startup.
 
 Loop gain: at each band and control voltage of the grid, the resonance is
 where the susceptance of the whole tank node crosses zero, and the loop gain
@@ -12,9 +12,7 @@ to the first envelope point at 90% of the settled amplitude, which is the
 median envelope over the last SETTLED seconds.
 """
 
-import os
 import pathlib
-import sys
 
 import numpy as np
 
@@ -103,26 +101,27 @@ def enable_time(folder, vdd):
     return times[reached[0]] - falls[0], settled
 
 
-def main():
-    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
+def settled_frequency(folder):
+    """Frequency over the last SETTLED seconds of enable.dat, at the run's own step."""
+    data = freq.load(pathlib.Path(folder) / "enable.dat")
+    t = data["time"]
+    return freq.frequency(t, data["v(tank_p)"] - data["v(tank_n)"], t[-1] - SETTLED, t[-1])
 
+
+def figures(folder, vdd):
+    """The printed figures from the grid's ac files and enable.dat in folder."""
+    folder = pathlib.Path(folder)
     loop, code, control, f0, _, g_core, g_load, c_core = loop_gain(folder)
     t90, settled = enable_time(folder, vdd)
-
-    print(f"loop_gain_db = {20 * np.log10(loop):.2f}")
-    print(f"loop_band = {code}")
-    print(f"loop_vctrl_v = {float(control):.2f}")
-    print(f"loop_f0_ghz = {f0 / 1e9:.4f}")
-    print(f"g_core_ms = {g_core * 1e3:.3f}")
-    print(f"g_load_ms = {g_load * 1e3:.3f}")
-    print(f"c_core_ff = {c_core * 1e15:.1f}")
-    print(f"t90_ns = {t90 * 1e9:.2f}")
-    print(f"amp_settled_v = {settled:.4f}")
-
-
-if __name__ == "__main__":
-    try:
-        main()
-    except ValueError as error:
-        sys.exit(f"startup: {error}")
+    return {
+        "loop_gain_db": 20 * np.log10(loop),
+        "loop_band": code,
+        "loop_vctrl_v": float(control),
+        "loop_f0_ghz": f0 / 1e9,
+        "g_core_ms": g_core * 1e3,
+        "g_load_ms": g_load * 1e3,
+        "c_core_ff": c_core * 1e15,
+        "t90_ns": t90 * 1e9,
+        "amp_settled_v": settled,
+        "f_settled_ghz": settled_frequency(folder) / 1e9,
+    }
