@@ -5,7 +5,6 @@ vco free-running with its loads: bias, core, tank, coil, muted lna and the first
 
 .param band0=0 band1=0 vctrl=0.55
 .param tstep=3p tstop=12n tsave=0 dvdd=0
-.param
 .options method=gear
 
 * supply, offset by dvdd for pushing, and bias current

@@ -6,9 +6,10 @@ wc: whole circuit, preset near lock, locked and opened by the controller, four f
 
 .param band0=0 band1=1 vctrl_preset=0.55
 .param fc=5.2e9 fdev=1e6 tsym=250n t_sym0=1000n t_store=700n
-.param vs=5.03m tstep=12p
+.param vs=5.03m tstep=8p
 .param tstop={t_sym0 + 4 * tsym + 2n}
-* trapezoidal with a 12 ps ceiling: the loop locks the VCO at the run's own numerical frequency
+* trapezoidal with an 8 ps ceiling that most steps reach: the loop locks the VCO at the run's
+* own numerical frequency
 .options method=trap reltol=5e-3 klu
 
 * supply, 50 mV of 20 MHz ripple with 1 ns edges

@@ -16,16 +16,17 @@ F_DEVIATION = 1e6
 SYMBOL = 250e-9
 LAST = 150e-9
 SYMBOLS = (1, -1, 1, -1)
-# the whole-circuit deck's integration, which the free-running search shares; with
-# code models present ngspice holds trtol at 1, so reltol sets the truncation error, and
-# 5e-3 lets most steps reach the 12 ps ceiling once the start-up noise has ended
-STEP = 12e-12
+# the whole-circuit deck's integration, which the free-running search shares
+# With code models present ngspice holds trtol at 1, so reltol sets the truncation error.
+# At 5e-3 about 95% of the steps sit on the 8 ps ceiling once the start-up noise has
+# ended, as they do in the free-running deck, so both see one numerical tank frequency.
+STEP = 8e-12
 OPTIONS = "method=trap reltol=5e-3 klu"
 GUARD_SETTLE = 5e-9
 T_SYM0 = 1000e-9
 # the core is enabled when pd falls, about 50 ns after en
-NOISE_START = 30e-9
-NOISE_STOP = 150e-9
+NOISE_START = 40e-9
+NOISE_STOP = 110e-9
 
 
 def symbol_errors(t, tank, start, symbols=SYMBOLS, carrier=F_CARRIER, deviation=F_DEVIATION):
