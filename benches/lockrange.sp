@@ -1,11 +1,11 @@
 lock range: 100 ohm source, match, lna, injection pair, vco with its loads and the first prescaler stage
+.include cells/prescaler.spice
 .include models/coil.spice
 .include models/match.spice
 
 .param band0=0 band1=0 vctrl=0.55
 .param vs=5.03m frf=5.2e9
 .param tstep=3p tstop=60n tsave=0
-.param noise_sigma=1.9u noise_interval=50p
 .options method=gear
 
 * supply and bias current
@@ -44,24 +44,15 @@ xcore tank_p tank_n inj_p inj_n en vb_vco vdd 0 vco_core
 xtank tank_p tank_n vctrl band0 band1 vb_tank 0 vco_tank
 xcoil tank_p tank_n coil
 
-* prescaler front end and first stage, as in the top netlist
-xcpre_p tank_p pre_clk_p cap_cmim w=8.1u l=8.1u
-xcpre_n tank_n pre_clk_n cap_cmim w=8.1u l=8.1u
-xrpre_p pre_clk_p pre_cm 0 rppd w=0.5u l=20u
-xrpre_n pre_clk_n pre_cm 0 rppd w=0.5u l=20u
-xrcm_p pre_q1_p pre_cm 0 rppd w=0.5u l=40u
-xrcm_n pre_q1_n pre_cm 0 rppd w=0.5u l=40u
-xpre1 pre_clk_p pre_clk_n pre_c2_p pre_c2_n pre_q1_p pre_q1_n en vb_div vdd 0 cml_div2 k=11 data=2
+* prescaler tap and first stage, the top's own subcircuit
+xpre tank_p tank_n pre_c2_p pre_c2_n vb_div vdd 0 prescaler_tap
 
 * top-level wire loads, as in the top netlist
 cw_inj_p inj_p 0 10f
 cw_inj_n inj_n 0 10f
-cw_pre_p pre_clk_p 0 5f
-cw_pre_n pre_clk_n 0 5f
 cw_vctrl vctrl 0 10f
 
-* start-up noise across the tank, sized as in vco_free.sp
-itrn tank_p tank_n dc 0 trrandom(2 {noise_interval} 0 {noise_sigma} 0)
+* start-up noise across the tank: a seeded pwl that the runner appends (hallock.noise)
 
 .save v(tank_p) v(tank_n)
 .tran {tstep} {tstop} {tsave} {tstep}

@@ -1,11 +1,11 @@
 loop-opening step: vco with its loads, charge pump and hold opened in the controller's order
+.include cells/prescaler.spice
 .include models/coil.spice
 .include models/match.spice
 
-.param band0=0 band1=0 vctrl_preset=0.55
-.param t_open=180n t_ref=12.3077n
-.param tstep=3p tstop=280n tsave=0
-.param noise_sigma=1.9u noise_interval=50p
+.param band0=0 band1=0 vctrl_preset=0.55 ikick=0
+.param t_open=25n t_ref=12.3077n
+.param tstep=5p tstop=90n tsave=0
 .options method=gear
 
 * supply and bias current
@@ -50,25 +50,19 @@ xcoil tank_p tank_n coil
 xcp low low cp_out cp_en vb_cp vdd 0 cp
 xhold cp_out vctrl close close_b vdd 0 hold
 
-* prescaler front end and first stage, as in the top netlist
-xcpre_p tank_p pre_clk_p cap_cmim w=8.1u l=8.1u
-xcpre_n tank_n pre_clk_n cap_cmim w=8.1u l=8.1u
-xrpre_p pre_clk_p pre_cm 0 rppd w=0.5u l=20u
-xrpre_n pre_clk_n pre_cm 0 rppd w=0.5u l=20u
-xrcm_p pre_q1_p pre_cm 0 rppd w=0.5u l=40u
-xrcm_n pre_q1_n pre_cm 0 rppd w=0.5u l=40u
-xpre1 pre_clk_p pre_clk_n pre_c2_p pre_c2_n pre_q1_p pre_q1_n en vb_div vdd 0 cml_div2 k=11 data=2
+* prescaler tap and first stage, the top's own subcircuit
+xpre tank_p tank_n pre_c2_p pre_c2_n vb_div vdd 0 prescaler_tap
 
 * top-level wire loads, as in the top netlist
 cw_inj_p inj_p 0 10f
 cw_inj_n inj_n 0 10f
-cw_pre_p pre_clk_p 0 5f
-cw_pre_n pre_clk_n 0 5f
 cw_vctrl vctrl 0 10f
 cw_cp cp_out 0 5f
 
-* start-up noise across the tank, sized as in vco_free.sp
-itrn tank_p tank_n dc 0 trrandom(2 {noise_interval} 0 {noise_sigma} 0)
+* start-up kick: the current held across the tank in the operating point stays in the coil
+* when the source lets go, so the tank starts near its amplitude
+* later runs start from a state that the runner writes as .ic lines after these, instead
+ikick tank_p tank_n pwl(0 {ikick} 20p 0)
 
 * loop filter preset, both capacitors at one voltage
 .ic v(vctrl)={vctrl_preset} v(xhold.c1_top)={vctrl_preset}

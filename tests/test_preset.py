@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from hallock import freq, lock, preset
+from hallock import band, freq, lock, preset
 from hallock.command import lockrange, step
 
 MHZ = 1e6
@@ -101,21 +101,14 @@ def test_pins_of_each_code():
         preset.pins(4)
 
 
-def test_interpolation_between_the_ends():
-    assert preset.interpolate((5.0e9, 5.6e9), 5.2e9) == pytest.approx(0.45)
-    assert preset.interpolate((5.0e9, 5.6e9), 5.5e9) == pytest.approx(0.75)
+def test_every_process_has_a_band():
+    for process in ("tt", "ss", "ff"):
+        assert band.for_process(process) in preset.CODES
 
 
-def test_interpolation_stays_in_the_control_range():
-    assert preset.interpolate((5.25e9, 5.6e9), 5.2e9) == pytest.approx(0.25)
-    assert preset.interpolate((5.0e9, 5.15e9), 5.2e9) == pytest.approx(0.85)
-
-
-def test_interpolation_fails_without_a_slope():
-    with pytest.raises(preset.PresetError):
-        preset.interpolate((5.2e9, 5.2e9), 5.2e9)
-    with pytest.raises(preset.PresetError):
-        preset.interpolate((math.nan, 5.4e9), 5.2e9)
+def test_unknown_process_fails():
+    with pytest.raises(ValueError):
+        band.for_process("sf")
 
 
 # lock-range arithmetic

@@ -23,7 +23,7 @@ import math
 
 import numpy as np
 
-from hallock import adler, bench, freq, lock, preset
+from hallock import adler, bench, freq, lock, noise, preset
 
 DECK = "benches/lockrange.sp"
 F_TARGET = 5.2e9
@@ -132,7 +132,7 @@ class Runs:
         f_carrier = self.f_free + detuning
         params = {**self.settings, "vs": f"{self.vs:.6g}", "frf": f"{f_carrier:.1f}",
                   "tstop": f"{stop * 1e9:g}n"}
-        _, folder = self.corner.run(DECK, name, params)
+        _, folder = self.corner.run(DECK, name, params, extra=noise.tank_current(preset.NOISE_STOP))
         data = freq.load(folder / "tank.dat")
         t = data["time"]
         v = data["v(tank_p)"] - data["v(tank_n)"]
@@ -179,7 +179,8 @@ def main():
     settings = {**preset.pins(choice.band), "vctrl": f"{choice.vctrl:.6f}",
                 "tstep": f"{STEP * 1e12:g}p", "tsave": f"{(start - 1e-9) * 1e9:g}n"}
 
-    _, folder = corner.run(DECK, "free", {**settings, "vs": 0, "tstop": f"{STOP * 1e9:g}n"})
+    _, folder = corner.run(DECK, "free", {**settings, "vs": 0, "tstop": f"{STOP * 1e9:g}n"},
+                           extra=noise.tank_current(preset.NOISE_STOP))
     f_free = bench.tank_frequency(folder, start, STOP)
     print(f"lockrange: free-running {f_free / 1e9:.5f} GHz over {start * 1e9:g} to {STOP * 1e9:g} ns")
 
