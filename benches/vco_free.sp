@@ -4,7 +4,7 @@ vco free-running with its loads: bias, core, tank, coil, muted lna and the first
 .include models/match.spice
 
 .param band0=0 band1=0 vctrl=0.55
-.param tstep=3p tstop=12n tsave=0 dvdd=0
+.param tstep=3p tstop=12n tsave=0 dvdd=0 rctrl=1e3
 .options method=gear
 
 * supply, offset by dvdd for pushing, and bias current
@@ -24,10 +24,15 @@ rmute mute_src mute 1k
 rb0 b0_src band0 1k
 rb1 b1_src band1 1k
 
-* control voltage through a resistance, with the loop filter's c2
+* control voltage through rctrl onto the loop filter's parts, preset at vctrl
+* with rctrl at 1 kohm the source holds vctrl; opened, vctrl takes the charge that the
+* varactors draw as the oscillation builds up, as the hold capacitor does in the loop
 vctrl vctrl_src 0 {vctrl}
-rctrl vctrl_src vctrl 1k
-cctrl vctrl 0 0.6p
+rctrl vctrl_src vctrl {rctrl}
+xrf vctrl c1_top 0 rppd w=1u l=96.5u
+xc1 c1_top 0 cap_cmim w=89.4u l=89.4u
+xc2 vctrl 0 cap_cmim w=20u l=20u
+.ic v(vctrl)={vctrl} v(c1_top)={vctrl}
 
 * idle 100 ohm source into the match
 rsrc_p src_p 0 50

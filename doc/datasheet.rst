@@ -35,10 +35,10 @@ Pins
      - bit framing (not used by this cut)
    * - ``band1``, ``band0``
      - logic in
-     - band of the capacitor bank, chosen at the corner by end-point margins
+     - band of the capacitor bank, chosen once for a part by end-point margins (band 1 at every process)
    * - ``locked``
      - logic out
-     - high from the end of acquisition on
+     - high from the loop's opening on, once the divided phase has held through the quiet and settle counts
    * - ``data``, ``data_valid``
      - logic out
      - held low in this cut
@@ -65,7 +65,7 @@ Operation
      - bias, VCO, prescaler, PFD on; pump enabled once the divider has started aligned to the reference; LNA biased and muted
      - closed a period after the pump is enabled
    * - settle
-     - no UP or DN seen for 16 reference periods with the loop closed
+     - the divided phase within one step of zero and unmoved for 16 reference periods with the loop closed
      - as acquire
      - closed
    * - open
@@ -77,7 +77,28 @@ Operation
      - LNA unmuted
      - open
 
-The state machine runs on ``ref``, which is present in every state. The divide-by-4 and the UP/DN sampling run on the prescaler's ``clk_i``, held in reset while ``pd`` is high, with two-flop synchronisers between the domains. The lock detector sees only errors that outlast a prescaler cycle, so it is a coarse frequency check, and the settle count sets how well the loop has settled when it opens.
+The state machine runs on ``ref``, which is present in every state. The divide-by-4 and the phase sampler run on the prescaler's ``clk_i`` and ``clk_q``, held in reset while ``pd`` is high, with two-flop synchronisers between the domains. UP and DN are sampled on both edges of both clocks, 22.5 degrees of the divided period apart, and any movement of the divided phase in settle returns the controller to acquire. The settle code therefore bounds the frequency error at which lock can be declared:
+
+.. list-table::
+   :header-rows: 1
+
+   * - ``settle[1:0]``
+     - Settle periods
+     - Largest error that can be declared locked
+   * - 0
+     - 32
+     - 6.77 MHz
+   * - 1
+     - 64
+     - 4.06 MHz
+   * - 2
+     - 128
+     - 2.26 MHz
+   * - 3
+     - 256
+     - 1.19 MHz
+
+A band that cannot reach 64 times the reference is never declared locked, which makes ``locked`` usable to find the band of a part. ``doc/controller.rst`` describes the detector.
 
 Injection path
 --------------

@@ -78,7 +78,9 @@ def main():
     from hallock import preset
 
     corner = bench.Corner()
-    choice = preset.search(corner, F_CARRIER, STEP, params={"options": OPTIONS})
+    # vctrl is left on the preset filter, so that the charge the varactors draw as the
+    # oscillation builds up is in the preset, as it will be in the whole circuit
+    choice = preset.search(corner, F_CARRIER, STEP, params={"options": OPTIONS, "rctrl": "1e12"})
     t_sym0 = T_SYM0
     params = {
         "band0": choice.band & 1,
