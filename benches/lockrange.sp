@@ -5,8 +5,9 @@ lock range: 100 ohm source, match, lna, injection pair, vco with its loads and t
 
 .param band0=0 band1=0 vctrl=0.55
 .param vs=5.03m frf=5.2e9
-.param tstep=3p tstop=60n tsave=0
-.options method=gear
+.param tstep=5p tstop=150n tsave=0
+* trtol lets every step reach tstep, so that the runs compared with each other share one step
+.options method=gear trtol=30
 
 * supply and bias current
 vdd vdd 0 {vdd}
@@ -61,5 +62,6 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata tank.dat v(tank_p) v(tank_n)
+rusage time tranpoints traniter
 .endc
 .end

@@ -6,7 +6,9 @@ loop-opening step: vco with its loads, charge pump and hold opened in the contro
 .param band0=0 band1=0 vctrl_preset=0.55 ikick=0
 .param t_open=25n t_ref=12.3077n
 .param tstep=5p tstop=90n tsave=0
-.options method=gear
+* trtol lets every step reach tstep, so that the windows before and after the opening,
+* and the search runs, share one step and its frequency error
+.options method=gear trtol=30
 
 * supply and bias current
 vdd vdd 0 {vdd}
@@ -61,10 +63,10 @@ cw_cp cp_out 0 5f
 
 * start-up kick: the current held across the tank in the operating point stays in the coil
 * when the source lets go, so the tank starts near its amplitude
-* later runs start from a state that the runner writes as .ic lines after these, instead
 ikick tank_p tank_n pwl(0 {ikick} 20p 0)
 
 * loop filter preset, both capacitors at one voltage
+* a run that continues an earlier one gets .ic lines for every node after this one, which win
 .ic v(vctrl)={vctrl_preset} v(xhold.c1_top)={vctrl_preset}
 
 .save v(tank_p) v(tank_n) v(vctrl) v(close) v(cp_en)
@@ -74,5 +76,6 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata tank.dat v(tank_p) v(tank_n) v(vctrl) v(close) v(cp_en)
+rusage time tranpoints traniter
 .endc
 .end

@@ -248,12 +248,20 @@ def test_shift_signs_follow_the_detuning():
         lockrange.check_shifts({"plus": 0.1, "minus": 0.09})
 
 
+def test_free_run_must_sit_at_the_target():
+    lockrange.check_free(5.2e9 + 4.9 * MHZ)
+    lockrange.check_free(5.2e9 - 4.9 * MHZ)
+    for f_free in (5.2e9 + 5.1 * MHZ, 5.2e9 - 5.1 * MHZ, math.nan):
+        with pytest.raises(ValueError):
+            lockrange.check_free(f_free)
+
+
 # loop-opening step
 
-def opening(step_hz, cp_delay=step.T_REF, stop=step.STOP, dt=2e-12):
+def opening(step_hz, cp_delay=step.T_REF, stop=step.STOP, dt=2e-12, drift_hz_per_s=0.0):
     """A tank that moves by step_hz at the hold opening, with the controller's two edges."""
     t = np.arange(0, stop + dt / 2, dt)
-    f = np.where(t < step.T_OPEN, 5.2e9, 5.2e9 + step_hz)
+    f = np.where(t < step.T_OPEN, 5.2e9, 5.2e9 + step_hz) + drift_hz_per_s * t
     phase = np.concatenate(([0.0], np.cumsum((f[1:] + f[:-1]) / 2 * np.diff(t))))
     tank = 0.7 * np.sin(2 * np.pi * phase)
 
@@ -273,6 +281,36 @@ def test_frequency_step_in_both_directions(step_hz):
     assert after - before == pytest.approx(step_hz, abs=0.1 * MHZ)
 
 
+@pytest.mark.parametrize("step_hz", [0.05 * MHZ, -0.05 * MHZ])
+def test_a_small_step_keeps_its_size_and_sign(step_hz):
+    # half, twice or minus 50 kHz each lies 25 kHz or more from the step
+    t, tank, close, cp_en = opening(step_hz)
+    t_open, t_off = step.opening_edges(t, close, cp_en, 1.2)
+    before, after = step.frequency_step(t, tank, t_open, t_off)
+    assert after - before == pytest.approx(step_hz, abs=5e3)
+
+
+def test_windows_clear_the_start_and_the_edges():
+    t_open = step.T_OPEN + 0.2e-9
+    t_off = t_open + step.T_REF
+    ahead, behind = step.windows(t_open, t_off)
+    assert ahead[0] >= step.LEAD
+    assert ahead[1] == pytest.approx(t_open - step.GUARD)
+    assert ahead[1] - ahead[0] == pytest.approx(step.WINDOW)
+    assert behind[0] == pytest.approx(t_off + step.SETTLE)
+    assert behind[1] < step.STOP
+
+
+def test_drift_before_shows_a_ramp():
+    # 10 kHz/ns across halves 10 ns apart
+    t, tank, close, cp_en = opening(0.0, drift_hz_per_s=1e13)
+    t_open, t_off = step.opening_edges(t, close, cp_en, 1.2)
+    ahead, _ = step.windows(t_open, t_off)
+    assert step.drift(t, tank, ahead) == pytest.approx(0.1 * MHZ, rel=0.02)
+    t, tank, close, cp_en = opening(0.0)
+    assert abs(step.drift(t, tank, ahead)) < 1e3
+
+
 def test_edges_out_of_order_fail():
     t, tank, close, cp_en = opening(1 * MHZ)
     with pytest.raises(ValueError):
@@ -288,3 +326,172 @@ def test_step_needs_the_whole_after_window():
     short = t < t_off + step.SETTLE + step.WINDOW / 2
     with pytest.raises(ValueError):
         step.frequency_step(t[short], tank[short], t_open, t_off)
+
+
+def test_equal_steps_inside_the_windows_only():
+    t = np.arange(0, 10e-9, step.STEP)
+    step.equal_steps(t, 1e-9, 9e-9)
+    t[1000] += 1e-12
+    with pytest.raises(ValueError):
+        step.equal_steps(t, 1e-9, 9e-9)
+    step.equal_steps(t, 6e-9, 9e-9)
+    with pytest.raises(ValueError):
+        step.equal_steps(t, 9.999e-9, 10.5e-9)
+
+
+def test_equal_steps_leave_out_the_landing_on_the_stop_time():
+    t = np.append(np.arange(0, 10e-9, step.STEP), 9.998e-9)
+    step.equal_steps(t, 1e-9, 10e-9)
+
+
+def test_next_vctrl_along_the_gain_then_by_secant():
+    assert step.next_vctrl([(0.55, 5.3e9)]) == pytest.approx(0.55 - 0.1e9 / step.GAIN)
+    line = [(0.3, 4.75e9 + 0.3e9), (0.6, 4.75e9 + 0.6e9)]
+    assert step.next_vctrl(line) == pytest.approx(0.45)
+    with pytest.raises(preset.PresetError):
+        step.next_vctrl([(0.5, 5.2e9), (0.6, 5.1e9)])
+    with pytest.raises(preset.PresetError):
+        step.next_vctrl([(0.5, 5.1e9), (0.5, 5.1e9)])
+
+
+NETLIST = """\
+.subckt inner a b vss
+r1 a mid 1k
+c1 mid vss 1p
+.ends inner
+.subckt outer p n vss
+xi p q vss inner
+l1 q r 1n
+r2 r n 1k
+.ends outer
+v1 top 0 1
+x1 top out 0 outer
+xm out g 0 0 sg13_lv_nmos w=1u
++ l=0.13u
+.control
+run
+.endc
+"""
+
+
+def test_held_nodes_of_a_flattened_netlist():
+    # the source's node and the inductor's second node are left out
+    assert step.held_nodes(NETLIST) == ["g", "out", "x1.q", "x1.xi.mid"]
+
+
+def test_held_nodes_refuse_a_short_instance():
+    with pytest.raises(ValueError):
+        step.held_nodes(NETLIST.replace("x1 top out 0 outer", "x1 top out outer"))
+
+
+def tank_state(f=5.2e9, stop=2e-9, dt=1e-12):
+    t = np.arange(0, stop + dt / 2, dt)
+    w = 2 * np.pi * f * t
+    data = {
+        "time": t,
+        "v(tank_p)": 0.5 + 0.2 * np.sin(w),
+        "v(tank_n)": 0.5 - 0.2 * np.sin(w),
+        "v(vctrl)": 0.45 + 0.02 * np.cos(2 * w),
+        "v(cp_out)": 0.451 + 0.02 * np.cos(2 * w),
+        "v(xhold.c1_top)": np.full_like(t, 0.44),
+        "v(xcore.gate_p1)": 0.15 + 0.3 * np.sin(w + 1),
+    }
+    data[f"v({step.COIL})"] = data["v(tank_p)"] - 0.05 * np.cos(w)
+    return data
+
+
+def test_snapshot_at_the_last_zero_of_the_coil_voltage():
+    data = tank_state()
+    nodes = ["tank_p", "tank_n", "vctrl", "cp_out", "xhold.c1_top", "xcore.gate_p1"]
+    values = step.snapshot(data, nodes, 0.47)
+    t = data["time"]
+    # the coil's voltage, 0.05 cos(w t), last crosses zero at w t = pi / 2 + k pi
+    w = 2 * np.pi * 5.2e9
+    at = (np.pi / 2 + np.floor((w * t[-1] - np.pi / 2) / np.pi) * np.pi) / w
+    assert values["xcore.gate_p1"] == pytest.approx(0.15 + 0.3 * np.sin(w * at + 1), abs=1e-4)
+    assert values["tank_p"] - values["tank_n"] == pytest.approx(0.4 * np.sin(w * at), abs=1e-4)
+    assert values["xhold.c1_top"] == 0.47
+    assert values["vctrl"] == pytest.approx(0.47 + 0.02 * np.cos(2 * w * at), abs=2e-4)
+    assert values["cp_out"] - values["vctrl"] == pytest.approx(0.001, abs=1e-6)
+
+
+def test_snapshot_without_a_move_only_levels_the_filter():
+    data = tank_state()
+    nodes = ["vctrl", "cp_out", "xhold.c1_top"]
+    values = step.snapshot(data, nodes)
+    t = data["time"]
+    w = 2 * np.pi * 5.2e9
+    at = (np.pi / 2 + np.floor((w * t[-1] - np.pi / 2) / np.pi) * np.pi) / w
+    assert values["vctrl"] == pytest.approx(0.45 + 0.02 * np.cos(2 * w * at), abs=2e-4)
+    assert values["xhold.c1_top"] == pytest.approx(0.45, abs=2e-4)
+
+
+def test_cubic_follows_a_ripple_between_samples():
+    t = np.arange(0, 1e-9, step.STEP)
+    ripple = 0.02 * np.cos(2 * np.pi * 10.4e9 * t)
+    # a straight line misses the ripple by 0.1 mV here
+    at = 0.4024e-9
+    exact = 0.02 * np.cos(2 * np.pi * 10.4e9 * at)
+    assert abs(np.interp(at, t, ripple) - exact) > 1e-4
+    assert step.cubic(t, ripple, at) == pytest.approx(exact, abs=1e-5)
+    assert step.cubic(t, 1 + 2 * t + 3e18 * t**2 - 4e27 * t**3, 0.4e-9) == pytest.approx(
+        1 + 0.8e-9 + 3e18 * 0.16e-18 - 4e27 * 0.064e-27)
+
+
+def test_mean_over_an_exact_span():
+    t = np.arange(0, 2e-9, step.STEP)
+    ripple = 0.45 + 0.02 * np.cos(2 * np.pi * 10.4e9 * t + 0.3)
+    period = 1 / 10.4e9
+    start = 0.2123e-9
+    assert step.mean_over(t, ripple, start, start + 4 * period) == pytest.approx(0.45, abs=1e-5)
+    with pytest.raises(ValueError):
+        step.mean_over(t, ripple, 1.9e-9, 2.5e-9)
+
+
+def test_initial_conditions_hold_every_node():
+    lines = step.initial_conditions({f"n{k}": k / 10 for k in range(14)})
+    assert lines[0].startswith(".ic ") and all(line.startswith("+ ") for line in lines[1:])
+    assert " ".join(lines).count("v(n") == 14
+    assert "v(n13)=1.3" in lines[-1]
+
+
+class FakeCorner:
+    """Runs the step deck's search on a tuning curve in place of ngspice."""
+
+    vdd = 1.2
+
+    def __init__(self, folder):
+        self.folder = folder
+        self.runs = []
+
+    def run(self, deck, name, params, extra=()):
+        text = " ".join(extra)
+        held = [float(word.split("=")[1]) for word in text.split() if word.startswith("v(xhold.c1_top)=")]
+        vctrl = held[0] if held else float(params["vctrl_preset"])
+        self.runs.append((name, vctrl, "ikick" in params))
+        stop = float(params["tstop"].rstrip("n")) * 1e-9
+        data = tank_state(f=tuning(vctrl), stop=stop, dt=step.STEP)
+        data["v(vctrl)"] += vctrl - 0.45
+        names = list(data)
+        folder = self.folder / name
+        folder.mkdir()
+        np.savetxt(folder / "state.dat", np.column_stack([data[n] for n in names]),
+                   header=" ".join(names), comments="")
+        return "", folder
+
+
+def test_search_starts_from_rest_once_and_lands_within_tolerance(tmp_path):
+    corner = FakeCorner(tmp_path)
+    nodes = ["tank_p", "tank_n", "vctrl", "cp_out", "xhold.c1_top", "xcore.gate_p1"]
+    data = step.search(corner, 1, nodes)
+    vctrl = corner.runs[-1][1]
+    assert abs(tuning(vctrl) - 5.2e9) <= step.TOLERANCE
+    assert [kick for _, _, kick in corner.runs] == [True] + [False] * (len(corner.runs) - 1)
+    assert 2 <= len(corner.runs) <= step.SEARCH_COUNT
+    assert step.snapshot(data, nodes)[step.FILTER] == pytest.approx(vctrl, abs=1e-4)
+
+
+def test_search_fails_for_a_target_out_of_reach(tmp_path, monkeypatch):
+    monkeypatch.setattr(step, "F_TARGET", 5.6e9)
+    with pytest.raises(preset.PresetError):
+        step.search(FakeCorner(tmp_path), 1, ["tank_p", "tank_n", "vctrl", "cp_out", "xhold.c1_top"])

@@ -1,12 +1,16 @@
 """Lock range at -45 dBm from a 100 ohm differential source.
 
-The band is chosen at the corner and vctrl is interpolated for 5.2 GHz. A
-free-running run gives f_free, then the carrier is applied at f_free and at
-f_free plus and minus 5 MHz. Every run has one step and one window, late
-enough that the phases have settled, and what remains of the start-up drift
-of the free-running frequency is common to all of them. A side that locks gives
-Adler's range, 5 MHz over the sine of its phase against the phase at f_free;
-a side that slips gives it from its beat, sqrt(5 MHz^2 - f_beat^2).
+The process's band is taken and vctrl is searched for 5.2 GHz at the runs'
+step. A free-running run gives f_free, which must lie within FREE_TOLERANCE
+of 5.2 GHz, then the carrier is applied at f_free and at f_free plus and
+minus 5 MHz. Every run starts from the same seeded noise, which stops once
+the oscillation has built up, and keeps one fixed step throughout. That step
+is too coarse for an absolute frequency, but the bench only compares phases
+of runs made alike. The free run is shorter, since the free-running frequency
+settles well before its end, and the injected runs share one window, late
+enough that their phases have settled. A side that locks gives Adler's range,
+5 MHz over the sine of its phase against the phase at f_free; a side that
+slips gives it from its beat, sqrt(5 MHz^2 - f_beat^2).
 
 A short window cannot tell a locked side from one that slips slowly and is
 caught where its phase moves least. Such a side reads below CONFIRM, so every
@@ -24,21 +28,26 @@ import math
 import numpy as np
 
 from hallock import adler, bench, freq, lock, noise, preset
+from hallock.command.step import equal_steps
 
 DECK = "benches/lockrange.sp"
 F_TARGET = 5.2e9
 DETUNING = 5e6
-STEP = 3e-12
+TOLERANCE = 2e6
+FREE_TOLERANCE = 5e6
+STEP = 5e-12
+NOISE_STOP = 10e-9
+FREE_STOP = 90e-9
 STOP = 150e-9
 WINDOW = 20e-9
 LONG_STOP = 400e-9
 LONG_WINDOW = 100e-9
 
-# a locked phase settles with a time constant near 40 ns at tt, the start-up
-# drift of the free-running frequency included, so the window starts at 130 ns;
-# there a locked phase moves about 0.001 cycles over the window, and a side that
-# slips at 5 MHz detuning stays under MAX_DRIFT only where its range reads below
-# 5 MHz * 5 / 4.5, which CONFIRM covers
+# the free-running frequency settles to within 0.03 MHz by 70 ns at tt, and a
+# locked phase then settles with a time constant near 25 ns, so the window starts
+# at 130 ns; there a locked phase moves about 0.001 cycles over the window, and a
+# side that slips at 5 MHz detuning stays under MAX_DRIFT only where its range
+# reads below 5 MHz * 5 / 4.5, which CONFIRM covers
 MAX_DRIFT = 0.01
 CONFIRM = 5.6e6
 LONG_DRIFT = 0.03
@@ -113,6 +122,13 @@ def smaller_side(plus, minus):
     return min(plus, minus)
 
 
+def check_free(f_free, target=F_TARGET, tolerance=FREE_TOLERANCE):
+    """The lock range is specified at 5.2 GHz, so a free run away from it voids the bench."""
+    if not abs(f_free - target) <= tolerance:
+        raise ValueError(f"free-running {f_free / 1e9:.5f} GHz is not within "
+                         f"{tolerance / 1e6:g} MHz of {target / 1e9:g} GHz")
+
+
 def check_shifts(shifts):
     """Adler moves the phase one way for a carrier above f_free and the other way below."""
     plus, minus = shifts.get("plus", math.nan), shifts.get("minus", math.nan)
@@ -132,9 +148,10 @@ class Runs:
         f_carrier = self.f_free + detuning
         params = {**self.settings, "vs": f"{self.vs:.6g}", "frf": f"{f_carrier:.1f}",
                   "tstop": f"{stop * 1e9:g}n"}
-        _, folder = self.corner.run(DECK, name, params, extra=noise.tank_current(preset.NOISE_STOP))
+        _, folder = self.corner.run(DECK, name, params, extra=noise.tank_current(NOISE_STOP))
         data = freq.load(folder / "tank.dat")
         t = data["time"]
+        equal_steps(t, start, stop, STEP)
         v = data["v(tank_p)"] - data["v(tank_n)"]
         return freq.window(t, v, start, stop), lock.phase_against(t, v, f_carrier, start, stop)
 
@@ -175,14 +192,23 @@ def confirm_or_rerun(runs, names, sides, ranges, shifts, start):
 def main():
     corner = bench.Corner()
     start = STOP - WINDOW
-    choice = preset.rough(corner, F_TARGET)
+    choice = preset.search(corner, F_TARGET, STEP, tolerance=TOLERANCE)
     settings = {**preset.pins(choice.band), "vctrl": f"{choice.vctrl:.6f}",
                 "tstep": f"{STEP * 1e12:g}p", "tsave": f"{(start - 1e-9) * 1e9:g}n"}
 
-    _, folder = corner.run(DECK, "free", {**settings, "vs": 0, "tstop": f"{STOP * 1e9:g}n"},
-                           extra=noise.tank_current(preset.NOISE_STOP))
-    f_free = bench.tank_frequency(folder, start, STOP)
-    print(f"lockrange: free-running {f_free / 1e9:.5f} GHz over {start * 1e9:g} to {STOP * 1e9:g} ns")
+    free_start = FREE_STOP - WINDOW
+    free = {**settings, "vs": 0, "tstop": f"{FREE_STOP * 1e9:g}n",
+            "tsave": f"{(free_start - 1e-9) * 1e9:g}n"}
+    _, folder = corner.run(DECK, "free", free, extra=noise.tank_current(NOISE_STOP))
+    data = freq.load(folder / "tank.dat")
+    equal_steps(data["time"], free_start, FREE_STOP, STEP)
+    f_free = freq.frequency(data["time"], data["v(tank_p)"] - data["v(tank_n)"], free_start, FREE_STOP)
+    print(f"lockrange: free-running {f_free / 1e9:.5f} GHz over {free_start * 1e9:g} to "
+          f"{FREE_STOP * 1e9:g} ns")
+    try:
+        check_free(f_free)
+    except ValueError as reason:
+        raise SystemExit(f"lockrange: {reason}") from None
 
     runs = Runs(corner, settings, f_free)
     centre = runs.centre("centre", start, STOP)

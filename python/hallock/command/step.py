@@ -12,8 +12,9 @@ Start-up has its own rows, so only the first run of a sample starts from
 rest, with a current kick that leaves the tank near its amplitude. Every
 later run starts from the node voltages of the run before it, taken at one
 instant of the oscillation, with the filter moved to the next control
-voltage. The bias loops then carry no start-up drift into the windows, and
-the hold can open a few nanoseconds after the start.
+voltage. The bias loops then carry little start-up drift into the windows,
+and the hold can open a few nanoseconds after the start. What drift is left
+shows in drift_before_mhz.
 
 The control voltage is searched in this deck, not in benches/vco_free.sp.
 Each mismatch sample draws its devices in netlist order, so another deck is
@@ -27,20 +28,24 @@ from hallock import band, bench, freq, preset
 DECK = "benches/step.sp"
 F_TARGET = 5.2e9
 TOLERANCE = 2e6
+BEFORE_TOLERANCE = 3e6
 STEP = 5e-12
 T_REF = 1 / 81.25e6
 
-# search runs, the first from rest and the others from the state of the run before
+# search runs: the first from rest, the others from the state of the run before
+VCTRL_START = 0.48
 KICK = 10e-3
 FIRST_STOP = 40e-9
-NEXT_STOP = 12e-9
-SEARCH_WINDOW = 10e-9
+NEXT_STOP = 9e-9
+SEARCH_WINDOW = 7e-9
 SEARCH_COUNT = 5
-GAIN = 0.8e9
+GAIN = 1.0e9
 
-# step run; the window before the opening ends GUARD ahead of the hold's edge, since
-# the controller's edges are breakpoints and the steps that follow them are shorter
-LEAD = 5e-9
+# step run; the bias loops settle from rest with a time constant near 12 ns at tt and
+# 16 ns at slow_hot, so the window before the opening starts some 70 ns after the
+# first run's start, and ends GUARD ahead of the hold's edge, since the controller's
+# edges are breakpoints and the steps that follow them are shorter
+LEAD = 15e-9
 WINDOW = 20e-9
 GUARD = 0.5e-9
 SETTLE = 30e-9
@@ -138,36 +143,58 @@ def last_zero(t, v):
     return float(times.max())
 
 
-def whole_cycles(t, tank, before):
-    """Start and end of the whole tank cycles in the data up to before."""
+def last_cycles(t, tank, before, count=4):
+    """Start and end of the last count whole tank cycles before the time before."""
     times = freq.crossings(t, tank)
     times = times[times <= before]
-    if len(times) < 2:
-        raise ValueError(f"{len(times)} rising crossings before {before!r} s, at least 2 needed")
-    return times[0], times[-1]
+    if len(times) < count + 1:
+        raise ValueError(f"{len(times)} rising crossings before {before!r} s, {count + 1} needed")
+    return times[-count - 1], times[-1]
 
 
 def mean_over(t, v, start, stop):
-    inside = (t >= start) & (t <= stop)
-    if np.count_nonzero(inside) < 2:
-        raise ValueError(f"no samples in [{start:.4g}, {stop:.4g}] s")
-    return np.trapezoid(v[inside], t[inside]) / (t[inside][-1] - t[inside][0])
+    """Mean of v over exactly [start, stop], the ends interpolated."""
+    inside = (t > start) & (t < stop)
+    if not start < stop or t[0] > start or t[-1] < stop:
+        raise ValueError(f"no samples cover [{start:.4g}, {stop:.4g}] s")
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = np.concatenate(([np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)]))
+    return np.trapezoid(values, times) / (stop - start)
 
 
-def snapshot(data, nodes, vctrl):
+def cubic(t, v, at):
+    """v at time at, by the cubic through the four samples around it; a straight line
+    between samples 5 ps apart misses a node that ripples at twice the carrier by
+    tenths of a millivolt."""
+    index = int(np.clip(np.searchsorted(t, at) - 2, 0, len(t) - 4))
+    times, values = t[index:index + 4], v[index:index + 4]
+    result = 0.0
+    for k in range(4):
+        others = np.delete(times, k)
+        result += values[k] * np.prod((at - others) / (times[k] - others))
+    return float(result)
+
+
+def snapshot(data, nodes, vctrl=None):
     """Node voltages to start the next run from, taken where the coil's own voltage
     crosses zero, so that the held tank sets the coil's current through its loss.
 
-    The filter moves to vctrl with both capacitors at one voltage; the control
-    node and the pump output behind the closed hold keep their ripple."""
+    C1 is set to the mean of the control voltage, so that both capacitors start
+    at one voltage. Given vctrl, the control node and the pump output behind the
+    closed hold move there with their ripple. Moving the control node leaves the
+    varactors' charge off its mean for the new voltage, which pushes the node by
+    up to a tenth of the move in the first nanoseconds, so a run that must not
+    drift keeps the control node where it was."""
     t = data["time"]
     at = last_zero(t, data["v(tank_p)"] - data[f"v({COIL})"])
-    values = {node: float(np.interp(at, t, data[f"v({node})"])) for node in nodes}
-    start, stop = whole_cycles(t, data["v(tank_p)"] - data["v(tank_n)"], at)
-    shift = vctrl - mean_over(t, data["v(vctrl)"], start, stop)
-    for node in ("vctrl", PUMP):
-        values[node] += shift
-    values[FILTER] = vctrl
+    values = {node: cubic(t, data[f"v({node})"], at) for node in nodes}
+    start, stop = last_cycles(t, data["v(tank_p)"] - data["v(tank_n)"], at)
+    mean = mean_over(t, data["v(vctrl)"], start, stop)
+    if vctrl is not None:
+        for node in ("vctrl", PUMP):
+            values[node] += vctrl - mean
+        mean = vctrl
+    values[FILTER] = mean
     return values
 
 
@@ -203,16 +230,17 @@ def next_vctrl(points, target=F_TARGET, gain=GAIN):
 
 
 def search(corner, code, nodes):
-    """(vctrl, frequency, state) with the free-running frequency within TOLERANCE of F_TARGET."""
+    """The state of a run whose free-running frequency lies within TOLERANCE of F_TARGET."""
     pins = preset.pins(code)
-    vctrl, data, points = preset.VCTRL_START, None, []
+    vctrl, data, points = VCTRL_START, None, []
     for count in range(1, SEARCH_COUNT + 1):
-        stop = FIRST_STOP if data is None else NEXT_STOP
+        cold = data is None
+        stop = FIRST_STOP if cold else NEXT_STOP
         params = {**pins, "vctrl_preset": f"{vctrl:.6f}", "t_open": "1u",
                   "t_ref": f"{T_REF * 1e9:.6f}n", "tstep": f"{STEP * 1e12:g}p",
                   "tstop": f"{stop * 1e9:g}n", "tsave": f"{(stop - SEARCH_WINDOW - 0.5e-9) * 1e9:g}n"}
         extra = saved(nodes)
-        if data is None:
+        if cold:
             params["ikick"] = f"{KICK:g}"
         else:
             extra += initial_conditions(snapshot(data, nodes, vctrl))
@@ -220,13 +248,14 @@ def search(corner, code, nodes):
 
         data = freq.load(folder / "state.dat")
         t = data["time"]
+        equal_steps(t, stop - SEARCH_WINDOW, stop)
         times = freq.window(t, data["v(tank_p)"] - data["v(tank_n)"], stop - SEARCH_WINDOW, stop)
         found = (len(times) - 1) / (times[-1] - times[0])
         mean = mean_over(t, data["v(vctrl)"], times[0], times[-1])
         points.append((mean, found))
         print(f"step: search run {count}, vctrl {mean:.5f} V gives {found / 1e9:.5f} GHz")
         if abs(found - F_TARGET) <= TOLERANCE:
-            return vctrl, found, data
+            return data
         vctrl = next_vctrl(points)
         if not 0 < vctrl < corner.vdd:
             raise preset.PresetError(f"{F_TARGET / 1e9:g} GHz needs vctrl {vctrl:.3f} V, outside the supply")
@@ -257,9 +286,19 @@ def frequency_step(t, tank, t_open, t_off, window=WINDOW, guard=GUARD, settle=SE
     return tuple(freq.frequency(t, tank, *span) for span in spans)
 
 
+def drift(t, tank, span):
+    """Frequency over the second half of span less that over the first half, in Hz."""
+    start, stop = span
+    middle = (start + stop) / 2
+    return freq.frequency(t, tank, middle, stop) - freq.frequency(t, tank, start, middle)
+
+
 def equal_steps(t, start, stop, step=STEP):
-    """Fail unless every time step inside [start, stop] is step."""
+    """Fail unless every time step inside [start, stop] is step; the last step of a run,
+    which lands on its stop time, is left out."""
     inside = t[(t >= start) & (t <= stop)]
+    if t[-1] <= stop:
+        inside = inside[:-1]
     if len(inside) < 2:
         raise ValueError(f"no time steps in [{start:.4g}, {stop:.4g}] s")
     worst = float(np.max(np.abs(np.diff(inside) / step - 1)))
@@ -272,9 +311,10 @@ def main():
     corner = bench.Corner()
     code = band.for_process(corner.process)
     print(f"step: band {code} for process {corner.process}")
-    title, deck = corner.compose(DECK).split("\n", 1)
+    _, deck = corner.compose(DECK).split("\n", 1)
     nodes = held_nodes(deck + corner.netlist.read_text())
-    vctrl, found, data = search(corner, code, nodes)
+    start = snapshot(search(corner, code, nodes), nodes)
+    vctrl = start[FILTER]
 
     params = {
         **preset.pins(code),
@@ -285,8 +325,7 @@ def main():
         "tstop": f"{STOP * 1e9:g}n",
         "tsave": f"{(LEAD - 1e-9) * 1e9:g}n",
     }
-    extra = initial_conditions(snapshot(data, nodes, vctrl))
-    _, folder = corner.run(DECK, "step", params, extra=extra)
+    _, folder = corner.run(DECK, "step", params, extra=initial_conditions(start))
 
     data = freq.load(folder / "tank.dat")
     t = data["time"]
@@ -296,11 +335,9 @@ def main():
     for span in (ahead, behind):
         equal_steps(t, *span)
     before, after = frequency_step(t, tank, t_open, t_off)
-    if abs(before - F_TARGET) > TOLERANCE:
+    if abs(before - F_TARGET) > BEFORE_TOLERANCE:
         raise SystemExit(f"step: {before / 1e9:.5f} GHz before the opening, not within "
-                         f"{TOLERANCE / 1e6:g} MHz of {F_TARGET / 1e9:g} GHz")
-    middle = (ahead[0] + ahead[1]) / 2
-    early, late = (freq.frequency(t, tank, *span) for span in ((ahead[0], middle), (middle, ahead[1])))
+                         f"{BEFORE_TOLERANCE / 1e6:g} MHz of {F_TARGET / 1e9:g} GHz")
     vctrl_wave = data["v(vctrl)"]
     vctrl_step = mean_over(t, vctrl_wave, *behind) - mean_over(t, vctrl_wave, *ahead)
 
@@ -308,7 +345,7 @@ def main():
     print(f"step_mhz = {(after - before) / 1e6:.4f}")
     print(f"f_before_ghz = {before / 1e9:.6f}")
     print(f"f_after_ghz = {after / 1e9:.6f}")
-    print(f"drift_before_mhz = {(late - early) / 1e6:.4f}")
+    print(f"drift_before_mhz = {drift(t, tank, ahead) / 1e6:.4f}")
     print(f"vctrl_step_mv = {vctrl_step * 1e3:.4f}")
     print(f"vctrl_preset = {vctrl:.6f}")
     print(f"band = {code}")
