@@ -5,7 +5,8 @@ vco free-running with its loads: bias, core, tank, coil, muted lna and the first
 
 .param band0=0 band1=0 vctrl=0.55
 .param tstep=3p tstop=12n tsave=0 dvdd=0 rctrl=1e3
-.options method=gear
+* trtol 30 lets every step reach the ceiling, so runs compared at one step integrate alike
+.options method=gear trtol=30
 
 * supply, offset by dvdd for pushing, and bias current
 vdd vdd 0 {vdd + dvdd}
