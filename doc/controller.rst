@@ -30,10 +30,17 @@ States
 
 Any activity in acquire restarts the quiet count, and any activity in settle returns the controller to acquire, which restarts both counts. ``locked`` rises on the same reference edge as the hold gate opens, and stays high until ``en`` falls. The settle count is set by ``settle[1:0]``: 32, 64, 128 or 256 periods.
 
+Divider start
+-------------
+
+The divide-by-4 starts aligned to the reference, so that its first rising edge follows a reference edge by less than a quarter of a ``clk_i`` cycle (0.77 ns at 325 MHz). ``ref`` is sampled with UP and DN at the 16 points of the phase sampler. The first sample point that sees it high after a cycle with no high sample marks the quarter in which it rose. The counter is preset so that its MSB rises within a cycle of the next reference edge (a cycle earlier for the ``clk_q`` rise), and the MSB is then retimed onto the clock edge of that quarter (none, ``clk_q`` rise, ``clk_i`` fall or ``clk_q`` fall). The ``clk_q`` rise copy is taken through the ``clk_i`` fall copy, so no retiming path is shorter than half a cycle. The select is set before the pump is enabled, changes only while every retimed copy is low, and holds until ``pd`` rises, so ``div`` never glitches and keeps exactly four ``clk_i`` cycles a period.
+
+A later first edge leaves UP on for up to a cycle (3.08 ns) each period as the loop closes. Through the 25 kOhm resistor into C2 and the varactors, this kicks ``vctrl`` by about 0.3 V, and the loop's zero then takes about 1.5 us to bring the phase back within one step, which doubles the time to lock. A first edge ahead of the reference edge is worse, because the detector still holds the UP of the reference edges seen before the divider ran and would start a whole period out of step.
+
 Lock detector
 -------------
 
-UP and DN are sampled on both edges of ``clk_i`` and of ``clk_q``, which gives 16 sample points in each divider period, 0.77 ns or 22.5 degrees apart at 325 MHz. Each sample is retimed by a second flop at least half a clock period later, and the four samples of a ``clk_i`` cycle are gathered on ``clk_i``. The phase of a divider period is the number of UP samples less the number of DN samples over the four cycles from divider count 0 to 3, so the pulses of a locked loop, which follow the rising edge of ``div``, fall in the middle of the window. The reset pulse of the detector is common to UP and DN and cancels, so the phase counts the sample points between the reference and divider edges.
+UP and DN are sampled on both edges of ``clk_i`` and of ``clk_q``, which gives 16 sample points in each divider period, 0.77 ns or 22.5 degrees apart at 325 MHz. Each sample is retimed by a second flop at least half a clock period later, and the four samples of a ``clk_i`` cycle are gathered on ``clk_i``. The phase of a divider period is the number of UP samples less the number of DN samples over a window of four cycles. The window ends at divider count 3 when ``div`` is the MSB itself and at count 0 when it is a retimed copy, which places the rising edge of ``div`` 1.5 to 2.25 cycles into the window, so the pulses of a locked loop fall near its middle. The reset pulse of the detector is common to UP and DN and cancels, so the phase counts the sample points between the reference and divider edges.
 
 A divider period raises activity when its phase is more than one step from zero, or when it differs from the previous period's phase by one step or more. Each activity event is stretched to the event and five more ``clk_i`` cycles, longer than a reference period while ``clk_i`` stays below 480 MHz, and synchronised into the reference domain. Lock is therefore declared only when the phase has held at one value, within one step of zero, for the 16 quiet periods and the settle count. Settle begins about 21 periods after the last UP or DN pulse long enough to be seen.
 

@@ -68,90 +68,141 @@ module controller (
         else             clk_reset_sync <= {clk_reset_sync[0], 1'b1};
     assign clk_rst_n = clk_reset_sync[1];
 
-    // aligned start of the divide by 4
-    // The divider waits for a reference edge and starts so that its first
-    // rising edge lags that edge by less than a prescaler cycle. Started at a
-    // random phase, it would let the pump run for up to a whole reference
-    // period and kick the VCO by tens of MHz. A first edge just ahead of the
-    // next reference edge is no better: the detector still holds the up of
-    // the edges before the divider ran, so it would start a whole period out
-    // of step.
-    logic [2:0] ref_seen;
-    logic       ref_rise;
-    logic       started;
-    logic [1:0] div_count;
-
-    always_ff @(posedge clk_i or negedge clk_rst_n)
-        if (!clk_rst_n) ref_seen <= 3'b000;
-        else            ref_seen <= {ref_seen[1:0], ref_clk};
-    assign ref_rise = ref_seen[1] & ~ref_seen[2];
-
-    always_ff @(posedge clk_i or negedge clk_rst_n)
-        if (!clk_rst_n)    started <= 1'b0;
-        else if (ref_rise) started <= 1'b1;
-
-    // preset 0 puts the first rising edge four cycles after the edge that
-    // found the reference high
-    always_ff @(posedge clk_i or negedge clk_rst_n)
-        if (!clk_rst_n)    div_count <= 2'd0;
-        else if (started)  div_count <= div_count + 2'd1;
-        else if (ref_rise) div_count <= 2'd0;
-    assign div = div_count[1];
-
     // phase sampler
-    // up and dn are sampled on both edges of clk_i and clk_q, 16 points a
-    // divider period (0.77 ns at 325 MHz). Each sample gets a second flop,
+    // ref, up and dn are sampled on both edges of clk_i and clk_q, 16 points
+    // a divider period (0.77 ns at 325 MHz). Each sample gets a second flop,
     // a half period or more later, and the four samples of a clk_i cycle meet
     // in one register two clk_i edges after the first of them. With clk_q
     // lagging clk_i by a quarter, no path between the clock edges is shorter
     // than half a period.
-    logic [1:0] rise_i_first, rise_i_second;
-    logic [1:0] rise_q_first, rise_q_second;
-    logic [1:0] fall_i_first, fall_i_second;
-    logic [1:0] fall_q_first, fall_q_second;
-    logic [3:0] cycle_up_samples, cycle_dn_samples;
+    logic [2:0] rise_i_first, rise_i_second;
+    logic [2:0] rise_q_first, rise_q_second;
+    logic [2:0] fall_i_first, fall_i_second;
+    logic [2:0] fall_q_first, fall_q_second;
+    logic [3:0] cycle_ref_samples, cycle_up_samples, cycle_dn_samples;
 
     always_ff @(posedge clk_i or negedge clk_rst_n)
         if (!clk_rst_n) begin
-            rise_i_first  <= 2'b00;
-            rise_i_second <= 2'b00;
+            rise_i_first  <= 3'b000;
+            rise_i_second <= 3'b000;
         end else begin
-            rise_i_first  <= {up, dn};
+            rise_i_first  <= {ref_clk, up, dn};
             rise_i_second <= rise_i_first;
         end
 
     always_ff @(posedge clk_q or negedge clk_rst_n)
         if (!clk_rst_n) begin
-            rise_q_first  <= 2'b00;
-            rise_q_second <= 2'b00;
-            fall_q_second <= 2'b00;
+            rise_q_first  <= 3'b000;
+            rise_q_second <= 3'b000;
+            fall_q_second <= 3'b000;
         end else begin
-            rise_q_first  <= {up, dn};
+            rise_q_first  <= {ref_clk, up, dn};
             rise_q_second <= rise_q_first;
             fall_q_second <= fall_q_first;
         end
 
     always_ff @(negedge clk_i or negedge clk_rst_n)
         if (!clk_rst_n) begin
-            fall_i_first  <= 2'b00;
-            fall_i_second <= 2'b00;
+            fall_i_first  <= 3'b000;
+            fall_i_second <= 3'b000;
         end else begin
-            fall_i_first  <= {up, dn};
+            fall_i_first  <= {ref_clk, up, dn};
             fall_i_second <= fall_i_first;
         end
 
     always_ff @(negedge clk_q or negedge clk_rst_n)
-        if (!clk_rst_n) fall_q_first <= 2'b00;
-        else            fall_q_first <= {up, dn};
+        if (!clk_rst_n) fall_q_first <= 3'b000;
+        else            fall_q_first <= {ref_clk, up, dn};
 
     always_ff @(posedge clk_i or negedge clk_rst_n)
         if (!clk_rst_n) begin
-            cycle_up_samples <= '0;
-            cycle_dn_samples <= '0;
+            cycle_ref_samples <= '0;
+            cycle_up_samples  <= '0;
+            cycle_dn_samples  <= '0;
         end else begin
-            cycle_up_samples <= {rise_i_second[1], rise_q_second[1], fall_i_second[1], fall_q_second[1]};
-            cycle_dn_samples <= {rise_i_second[0], rise_q_second[0], fall_i_second[0], fall_q_second[0]};
+            cycle_ref_samples <= {rise_i_second[2], rise_q_second[2], fall_i_second[2], fall_q_second[2]};
+            cycle_up_samples  <= {rise_i_second[1], rise_q_second[1], fall_i_second[1], fall_q_second[1]};
+            cycle_dn_samples  <= {rise_i_second[0], rise_q_second[0], fall_i_second[0], fall_q_second[0]};
         end
+
+    // aligned start of the divide by 4
+    // The divider waits for a reference edge and starts so that its first
+    // rising edge lags the next reference edge by less than a quarter of a
+    // prescaler cycle. A lag of up to a cycle lets the pump run for up to
+    // 3 ns a period as the loop closes, which kicks vctrl by about 0.3 V and
+    // doubles the time to lock. A first edge just ahead of the reference edge
+    // is worse: the detector still holds the up of the edges before the
+    // divider ran, so it would start a whole period out of step.
+    //
+    // The counter's MSB is retimed onto the clock edge of the first sample
+    // point that saw the reference high, one reference period later. retime
+    // is one-hot and changes only while every retimed copy is low, so div
+    // cannot glitch, and it then holds until pd.
+    logic [3:0] primed;
+    logic       ref_high_before;
+    logic       ref_found;
+    logic [3:0] ref_quarter;
+    logic       started;
+    logic [3:0] retime;
+    logic [1:0] div_count;
+    logic [1:0] window_end;
+    logic       div_fall_i, div_rise_q, div_fall_q;
+
+    // samples reach cycle_ref_samples three edges after reset
+    always_ff @(posedge clk_i or negedge clk_rst_n)
+        if (!clk_rst_n) begin
+            primed          <= '0;
+            ref_high_before <= 1'b0;
+        end else begin
+            primed          <= {primed[2:0], 1'b1};
+            ref_high_before <= |cycle_ref_samples;
+        end
+
+    // reference rise, a cycle with any sample high after one with none
+    assign ref_found = primed[3] && !started && !ref_high_before && |cycle_ref_samples;
+
+    always_comb
+        casez (cycle_ref_samples)
+            4'b1???: ref_quarter = 4'b1000;
+            4'b01??: ref_quarter = 4'b0100;
+            4'b001?: ref_quarter = 4'b0010;
+            default: ref_quarter = 4'b0001;
+        endcase
+
+    always_ff @(posedge clk_i or negedge clk_rst_n)
+        if (!clk_rst_n) begin
+            started <= 1'b0;
+            retime  <= 4'b0000;
+        end else if (ref_found) begin
+            started <= 1'b1;
+            retime  <= ref_quarter;
+        end
+
+    // The samples of cycle k are decided at edge k + 3, so the MSB rises at
+    // edge k + 4, or at k + 3 for the clk_q rise, which takes it through the
+    // clk_i fall to keep every path half a period or longer.
+    always_ff @(posedge clk_i or negedge clk_rst_n)
+        if (!clk_rst_n)     div_count <= 2'd0;
+        else if (started)   div_count <= div_count + 2'd1;
+        else if (ref_found) div_count <= ref_quarter[2] ? 2'd2 : 2'd1;
+
+    always_ff @(negedge clk_i or negedge clk_rst_n)
+        if (!clk_rst_n) div_fall_i <= 1'b0;
+        else            div_fall_i <= div_count[1];
+
+    always_ff @(posedge clk_q or negedge clk_rst_n)
+        if (!clk_rst_n) div_rise_q <= 1'b0;
+        else            div_rise_q <= div_fall_i;
+
+    always_ff @(negedge clk_q or negedge clk_rst_n)
+        if (!clk_rst_n) div_fall_q <= 1'b0;
+        else            div_fall_q <= div_count[1];
+
+    assign div = |(retime & {div_count[1], div_rise_q, div_fall_i, div_fall_q});
+
+    // a window ends a cycle later for the retimed outputs, which puts the
+    // edge of div 2, 2.25, 1.5 or 1.75 cycles into it
+    assign window_end = retime[3] ? 2'd3 : 2'd0;
 
     // net up samples of a cycle
     function automatic logic [2:0] ones(input logic [3:0] bits);
@@ -163,9 +214,9 @@ module controller (
     assign cycle_net = $signed({3'b000, ones(cycle_up_samples)}) - $signed({3'b000, ones(cycle_dn_samples)});
 
     // divided phase, one value a divider period
-    // A window is the four cycles from div_count 0 to 3, so that the pulses
-    // of a locked loop, which follow the rising edge of div, sit in its
-    // middle. The phase is the count of up samples less dn samples: the
+    // A window is the four cycles that end with div_count at window_end, so
+    // that the pulses of a locked loop, which follow the rising edge of div,
+    // sit near its middle. The phase is the count of up samples less dn samples: the
     // reset pulse, common to both, cancels, and what is left counts the
     // sample points between the reference and divider edges. The cycle's
     // place in the window is delayed two cycles to meet its samples.
@@ -182,7 +233,7 @@ module controller (
             window_last    <= 2'b00;
         end else begin
             window_running <= {window_running[0], started};
-            window_last    <= {window_last[0], started && div_count == 2'd3};
+            window_last    <= {window_last[0], started && div_count == window_end};
         end
 
     assign phase = phase_sum + cycle_net;

@@ -189,11 +189,21 @@ module controller_lock_tb;
     always @(posedge up) up_rose = $realtime;
     always @(posedge dn) dn_rose = $realtime;
 
+    // first divider edge against the reference edge before it
+    realtime last_ref = -1.0;
+    realtime div_lag = -1.0;
+
+    always @(posedge ref_clk) last_ref = $realtime;
+
+    always @(posedge div)
+        if (div_lag < 0 && last_ref >= 0) div_lag = $realtime - last_ref;
+
     // one enable
     // ratio is the VCO's offset in resolvable errors of the settle code, and
     // static_mhz an offset that a pulling loop turns into a static phase.
-    // The divider's aligned start puts its first edge near clock_lead before
-    // a reference edge, and the path from a clk_i edge to dn is path.
+    // The divider's aligned start puts its first edge on the first clk_i or
+    // clk_q edge after a reference edge, which clock_lead places, and the
+    // path from that edge to dn is path.
     task automatic run_case(input string name, input int code, input real ratio, input real static_mhz,
                             input real pull, input realtime lead, input realtime path,
                             input realtime pulse, input bit expect_lock, input int periods);
@@ -216,9 +226,13 @@ module controller_lock_tb;
         end
 
         next_period();
+        div_lag = -1.0;
         en = 1'b1;
         for (int i = 0; i < 20 && loop_closed !== 1'b1; i++) next_period();
         if (loop_closed !== 1'b1) fail($sformatf("%s: loop never closed", name));
+        $display("case %s: code=%0d first divider edge %0.3f ns after the reference", name, code, div_lag);
+        if (div_lag < 0 || div_lag >= 4.0e3 / (F_VCO_MHZ + offset_mhz))
+            fail($sformatf("%s: first divider edge not within a quarter cycle after the reference", name));
 
         // closed loop, until it opens or the case ends
         closed = 0;
@@ -305,8 +319,6 @@ module controller_lock_tb;
         end
 
         // on frequency, with static phases either way and both pulse widths
-        // A lead longer than the reset pulse leaves the detector a period out
-        // of step after the divider's first edge, which the loop slips first.
         run_case("on_aligned", 0, 0.0, 0.0, 500.0, 1.0, 0.3, 0.2, 1'b1, 400);
         run_case("on_ref_ahead", 1, 0.0, -20.0, 500.0, 2.0, 0.3, 0.45, 1'b1, 400);
         run_case("on_ref_behind", 2, 0.0, 20.0, 500.0, 0.1, 0.3, 0.45, 1'b1, 400);

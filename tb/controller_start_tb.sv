@@ -7,6 +7,7 @@ module controller_start_tb;
     localparam realtime CLK_QUARTER = REF_HALF / 8;
     localparam realtime VCO_START = 30.0;
     localparam realtime CLK_OFFSET = 1.0;
+    localparam int OFFSET_STARTS = 12;
     localparam realtime LONG_PULSE = 5.0;
     localparam realtime SHORT_PULSE = 0.2;
 
@@ -44,14 +45,16 @@ module controller_start_tb;
 
     // prescaler clocks
     // Like the VCO, they run only while pd is low, after a start-up delay,
-    // and stop low when pd rises.
+    // and stop low when pd rises. clk_i rises clk_offset after a reference
+    // edge.
     int clk_edges_in_off = 0;
+    realtime clk_offset = CLK_OFFSET;
 
     always begin
         wait (pd === 1'b0);
         #VCO_START;
         @(posedge ref_clk);
-        #CLK_OFFSET;
+        #clk_offset;
         while (pd === 1'b0) begin
             clk_i = 1'b1;
             #CLK_QUARTER clk_q = 1'b1;
@@ -146,16 +149,25 @@ module controller_start_tb;
         div_waiting = 1'b1;
     end
 
-    // first divider edge against the reference edge before it
+    // divider edges against the reference edge before each
+    // Every edge after the first must keep the first one's lag.
     realtime last_ref = -1.0;
     realtime div_lag = -1.0;
+    realtime lag_min = 1.0e9, lag_max = -1.0;
+    int div_off_phase = 0;
 
     always @(negedge pd) div_lag = -1.0;
 
     always @(posedge ref_clk) last_ref = $realtime;
 
     always @(posedge div)
-        if (div_lag < 0 && last_ref >= 0) div_lag = $realtime - last_ref;
+        if (last_ref >= 0)
+            if (div_lag < 0) begin
+                div_lag = $realtime - last_ref;
+                if (div_lag < lag_min) lag_min = div_lag;
+                if (div_lag > lag_max) lag_max = div_lag;
+            end else if ($realtime - last_ref > div_lag + 0.002 || $realtime - last_ref < div_lag - 0.002)
+                div_off_phase++;
 
     task automatic expect_outputs(input string when, input logic [4:0] want);
         logic [4:0] now;
@@ -200,8 +212,8 @@ module controller_start_tb;
         expect_outputs("acquire, pump off until the divider runs", 5'b00010);
         for (int i = 0; i < 20 && loop_closed !== 1'b1; i++) next_period();
         check("loop_closed rises after cp_en by", rise[LOOP] - rise[CP], 1);
-        check("first divider edge lags the reference by under a cycle",
-              div_lag >= 0 && div_lag < 4 * CLK_QUARTER, 1);
+        check("first divider edge lags the reference by under a quarter cycle",
+              div_lag >= 0 && div_lag < CLK_QUARTER, 1);
         expect_outputs("acquire", 5'b01110);
 
         // acquire with long pulses, a gap, and one stray pulse
@@ -265,6 +277,41 @@ module controller_start_tb;
         check("div in off", div, 0);
     endtask
 
+    // starts from pd high with clk_i moved across a whole cycle against the
+    // reference, three offsets in each quarter
+    int quarters_seen[4];
+    int retime_seen[4];
+
+    task automatic offset_start(input realtime offset);
+        int quarter;
+
+        clk_offset = offset;
+        quarter = int'($floor(offset / CLK_QUARTER));
+        quarters_seen[quarter]++;
+        foreach (rise[i]) begin
+            rise[i] = -1000;
+            fall[i] = -1000;
+        end
+        next_period();
+        en = 1'b1;
+        for (int i = 0; i < 30 && loop_closed !== 1'b1; i++) next_period();
+        check($sformatf("loop closed, clk_i %0.3f ns after the reference", offset), loop_closed, 1);
+        check("loop_closed rises after cp_en by", rise[LOOP] - rise[CP], 1);
+        wait_periods(4);
+        $display("clk_i %0.3f ns after the reference, quarter %0d: first divider edge %0.3f ns late, retime %b",
+                 offset, quarter, div_lag, dut.retime);
+        foreach (retime_seen[i])
+            if (dut.retime[i] === 1'b1) retime_seen[i]++;
+        check("first divider edge lags the reference by under a quarter cycle",
+              div_lag >= 0 && div_lag < CLK_QUARTER, 1);
+        next_period();
+        en = 1'b0;
+        for (int i = 0; i < 8 && pd !== 1'b1; i++) next_period();
+        wait_periods(2);
+        expect_outputs("off after an offset start", 5'b10010);
+        clk_offset = CLK_OFFSET;
+    endtask
+
     initial begin
         int start;
 
@@ -310,12 +357,21 @@ module controller_start_tb;
         expect_outputs("off again", 5'b10010);
         run_sequence(2'd0, 1'b0);
 
+        for (int i = 0; i < OFFSET_STARTS; i++)
+            offset_start((real'(i) + 0.5) * 4.0 * CLK_QUARTER / real'(OFFSET_STARTS));
+        foreach (quarters_seen[i])
+            check($sformatf("offset starts in quarter %0d", i), quarters_seen[i] > 0, 1);
+        foreach (retime_seen[i])
+            check($sformatf("offset starts with retime bit %0d", i), retime_seen[i] > 0, 1);
+
+        check("divider edges off the start phase", div_off_phase, 0);
         check("divide-by-4 periods not 4 clk_i periods", div_wrong, 0);
         if (div_periods < 100) begin
             failures++;
             $display("FAIL only %0d div periods checked", div_periods);
         end
         $display("div_periods = %0d", div_periods);
+        $display("first edge lag min = %0.3f ns, max = %0.3f ns", lag_min, lag_max);
         $display("unknown_outputs = %0d", unknown_outputs);
         $display("failures = %0d", failures + unknown_outputs);
         $finish;

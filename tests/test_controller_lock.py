@@ -110,3 +110,11 @@ def test_static_phase_both_ways(log):
              re.findall(r"^case (\w+): reference ahead at lock ([+-]\d+\.\d{3}) ns$", log, re.MULTILINE)}
     assert ahead["on_ref_ahead"] > 0.4
     assert ahead["on_ref_behind"] < -0.4
+
+
+def test_first_divider_edge_within_a_quarter(log):
+    lags = re.findall(r"^case \w+: code=\d first divider edge (-?\d+\.\d{3}) ns after the reference$",
+                      log, re.MULTILINE)
+    assert len(lags) == len(cases(log))
+    for lag in map(float, lags):
+        assert 0 <= lag < 16e3 / 5200 / 4

@@ -54,10 +54,23 @@ def test_sequence_checked(log):
                  "ok   prescaler edges while pd was high: 0",
                  "ok   cp_en falls after loop_closed by: 1",
                  "ok   loop_closed rises after cp_en by: 1",
-                 "ok   first divider edge lags the reference by under a cycle: 1",
+                 "ok   first divider edge lags the reference by under a quarter cycle: 1",
+                 "ok   divider edges off the start phase: 0",
                  "ok   guard periods before unmute: 8",
                  "ok   periods from a pulse in settle to open: 54",
                  "ok   locked rises as the loop opens, periods apart: 0",
                  "ok   receive after long pulses"):
         assert line in log
     assert figure(log, "div_periods") >= 100
+
+
+def test_first_edge_in_every_quarter(log):
+    quarter = 6.152 / 8
+    found = re.findall(r"^clk_i (\d+\.\d{3}) ns after the reference, quarter (\d): "
+                       r"first divider edge (-?\d+\.\d{3}) ns late, retime [01]{4}$", log, re.MULTILINE)
+    assert len(found) >= 8
+    assert {int(index) for _, index, _ in found} == {0, 1, 2, 3}
+    for _, _, lag in found:
+        assert 0 <= float(lag) < quarter
+    assert len(re.findall(r"^ok   first divider edge lags the reference by under a quarter cycle: 1$",
+                          log, re.MULTILINE)) == len(found) + 5

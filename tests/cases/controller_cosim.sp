@@ -20,23 +20,25 @@ abridge_out [d_div d_loop_closed d_cp_en d_mute d_pd d_locked d_data d_data_vali
 vdd vdd 0 {vdd}
 vref ref_source 0 pulse(0 {vdd} 1n 50p 50p 6.10385n 12.3077n)
 vclk clk_source 0 pulse(0 {vdd} 0.3n 50p 50p 1.48846n 3.07692n)
+vclkq clkq_source 0 pulse(0 {vdd} 1.06923n 50p 50p 1.48846n 3.07692n)
 ven en_source 0 pwl(0 0 20n 0 20.1n {vdd})
 vrst rst_source 0 pwl(0 0 5n 0 5.1n {vdd})
 rref ref_source ref_pin 50
 rclk clk_source clk_pin 50
+rclkq clkq_source clkq_pin 50
 ren en_source en_pin 50
 rrst rst_source rst_pin 50
 
 * input buffers
-* clk_q is tied low with up, dn, bit_tick and settle (code 0, 32 periods),
-* because nothing in this cut uses it.
+* clk_q lags clk_i by a quarter period; up, dn, bit_tick and settle are tied low (code 0, 32 periods)
 xbref ref ref_pin vdd 0 sg13g2_buf_1
 xbclk clk_i clk_pin vdd 0 sg13g2_buf_1
+xbclkq clk_q clkq_pin vdd 0 sg13g2_buf_1
 xben en en_pin vdd 0 sg13g2_buf_1
 xbrst rst_n rst_pin vdd 0 sg13g2_buf_1
 xblow low 0 vdd 0 sg13g2_buf_1
 
-xctl clk_i low ref low low en rst_n low low low
+xctl clk_i clk_q ref low low en rst_n low low low
 + a_div a_loop_closed a_cp_en a_mute a_pd a_locked a_data a_data_valid vdd controller_logic
 
 * output buffers with their loads
