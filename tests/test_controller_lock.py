@@ -1,12 +1,9 @@
-import pathlib
 import re
-import shutil
-import subprocess
 
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
-SOURCES = [ROOT / "tb" / "controller_lock_tb.sv", ROOT / "rtl" / "controller.sv"]
+from hallock import icarus
+
 SETTLE_PERIODS = [32, 64, 128, 256]
 QUIET_PERIODS = 16
 # one 22.5 degree step of the divided phase over the quiet and settle periods
@@ -17,29 +14,13 @@ CASE = re.compile(
     r"settle_entries=(\d+) settle_longest=(\d+) result=(held|locked)$", re.MULTILINE)
 
 
-def tool(name):
-    path = shutil.which(name)
-    if path is None:
-        pytest.fail(f"{name} not found")
-    return path
-
-
 @pytest.fixture(scope="module")
 def log(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("controller_lock")
-    compiled = folder / "controller_lock_tb"
-    subprocess.run([tool("iverilog"), "-g2012", "-Wall", "-o", str(compiled), *map(str, SOURCES)],
-                   check=True, capture_output=True, text=True, timeout=120)
-    result = subprocess.run([tool("vvp"), "-n", str(compiled)], cwd=folder,
-                            capture_output=True, text=True, timeout=300)
-    assert result.returncode == 0, result.stderr
-    return result.stdout
+    return icarus.run("controller_lock_tb", tmp_path_factory.mktemp("controller_lock_tb"))
 
 
 def figure(log, name):
-    found = re.findall(rf"^{name} = (\d+)$", log, re.MULTILINE)
-    assert len(found) == 1, f"{name} printed {len(found)} times"
-    return int(found[0])
+    return icarus.count(log, name)
 
 
 def cases(log):

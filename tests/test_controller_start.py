@@ -1,37 +1,16 @@
-import pathlib
 import re
-import shutil
-import subprocess
 
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
-SOURCES = [ROOT / "tb" / "controller_start_tb.sv", ROOT / "rtl" / "controller.sv"]
-
-
-def tool(name):
-    path = shutil.which(name)
-    if path is None:
-        pytest.fail(f"{name} not found")
-    return path
-
+from hallock import icarus
 
 @pytest.fixture(scope="module")
 def log(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("controller_start")
-    compiled = folder / "controller_start_tb"
-    subprocess.run([tool("iverilog"), "-g2012", "-Wall", "-o", str(compiled), *map(str, SOURCES)],
-                   check=True, capture_output=True, text=True, timeout=120)
-    result = subprocess.run([tool("vvp"), "-n", str(compiled)], cwd=folder,
-                            capture_output=True, text=True, timeout=300)
-    assert result.returncode == 0, result.stderr
-    return result.stdout
+    return icarus.run("controller_start_tb", tmp_path_factory.mktemp("controller_start_tb"))
 
 
 def figure(log, name):
-    found = re.findall(rf"^{name} = (\d+)$", log, re.MULTILINE)
-    assert len(found) == 1, f"{name} printed {len(found)} times"
-    return int(found[0])
+    return icarus.count(log, name)
 
 
 def test_no_failed_check(log):
