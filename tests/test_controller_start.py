@@ -4,6 +4,7 @@ import pytest
 
 from hallock import icarus
 
+
 @pytest.fixture(scope="module")
 def log(tmp_path_factory):
     return icarus.run("controller_start_tb", tmp_path_factory.mktemp("controller_start_tb"))
