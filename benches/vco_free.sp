@@ -64,5 +64,6 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata tank.dat v(tank_p) v(tank_n)
+rusage tranpoints
 .endc
 .end

@@ -11,6 +11,7 @@ the deck's defaults.
 import os
 import pathlib
 import re
+import resource
 
 from hallock import freq, spice
 
@@ -105,3 +106,10 @@ def tank_amplitude(folder, start, stop, file="tank.dat"):
     if not inside.any():
         raise ValueError(f"{folder}: no samples between {start!r} and {stop!r} s")
     return float(abs(data["v(tank_p)"][inside] - data["v(tank_n)"][inside]).max())
+
+
+def print_usage():
+    """CPU seconds of every simulator run so far and the time points that they reported."""
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {children.ru_utime + children.ru_stime:.1f}")
+    print(f"time_points = {spice.TIME_POINTS['points']}")

@@ -2,6 +2,7 @@
 
 import os
 import pathlib
+import re
 import subprocess
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
@@ -40,6 +41,10 @@ def spiceinit():
     return "\n".join(lines) + "\n"
 
 
+# time points of every run in this process whose deck printed them (rusage tranpoints)
+TIME_POINTS = {"runs": 0, "points": 0}
+
+
 def run(deck, folder, name="run", timeout=3600):
     """Run one deck in batch mode in its own folder and return the log text.
 
@@ -62,4 +67,7 @@ def run(deck, folder, name="run", timeout=3600):
            if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line]
     if result.returncode != 0 or bad:
         raise RuntimeError(f"ngspice failed in {folder}: {bad[:3] or result.returncode}")
+    for points in re.findall(r"^Transient timepoints = (\d+)", log, re.MULTILINE):
+        TIME_POINTS["runs"] += 1
+        TIME_POINTS["points"] += int(points)
     return log

@@ -238,6 +238,7 @@ def main():
     print(f"lock_minus_mhz = {ranges['minus'] / 1e6:.4f}")
     print(f"f_free_ghz = {f_free / 1e9:.6f}")
     print(f"band = {choice.band}")
+    bench.print_usage()
 
 
 if __name__ == "__main__":

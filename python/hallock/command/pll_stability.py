@@ -48,6 +48,7 @@ def main():
     print(f"f_found_ghz = {choice.frequency / 1e9:.6f}")
     print(f"f_gain_ghz = {found[0] / 1e9:.6f}")
     print(f"band = {choice.band}")
+    bench.print_usage()
 
 
 if __name__ == "__main__":

@@ -41,6 +41,7 @@ def main():
     print(f"vctrl_v = {choice.vctrl:.5f}")
     print(f"f_free_ghz = {(found['plus'] + found['minus']) / 2e9:.6f}")
     print(f"amp_v = {(amplitudes['plus'] + amplitudes['minus']) / 2:.4f}")
+    bench.print_usage()
 
 
 if __name__ == "__main__":

@@ -32,6 +32,7 @@ def main():
         print(f"{name} = {value:.6g}")
     print(f"band = {code}")
     print(f"vctrl_v = {VCTRL:.4f}")
+    bench.print_usage()
 
 
 if __name__ == "__main__":

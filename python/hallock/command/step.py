@@ -349,6 +349,7 @@ def main():
     print(f"vctrl_step_mv = {vctrl_step * 1e3:.4f}")
     print(f"vctrl_preset = {vctrl:.6f}")
     print(f"band = {code}")
+    bench.print_usage()
 
 
 if __name__ == "__main__":

@@ -57,6 +57,7 @@ def main():
 
     for name, value in figures(code, ends, fine, amplitudes).items():
         print(f"{name} = {value:.6g}")
+    bench.print_usage()
 
 
 if __name__ == "__main__":

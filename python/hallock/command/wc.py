@@ -99,6 +99,7 @@ def main():
     print(f"preset_error_mhz = {(choice.frequency - F_CARRIER) / 1e6:.4f}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    bench.print_usage()
 
 
 if __name__ == "__main__":
