@@ -35,7 +35,8 @@ def header(corner):
 
 
 def spiceinit():
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    # 15 digits, because at 10 the femtosecond steps after a breakpoint print as repeated times
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=15"]
     for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar"):
         lines.append(f"osdi {OSDI}/{name}.osdi")
     return "\n".join(lines) + "\n"

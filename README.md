@@ -59,11 +59,11 @@ The tests, as CI runs them (pytest, then `signoff run signoff/hallock.toml`):
 
 | folder | contents |
 |---|---|
-| `cells/` | one leaf subcircuit a file, and the top `hallock_rx.spice` |
+| `cells/` | one leaf subcircuit a file, the prescaler's chain (`prescaler.spice`, a level above its leaves) and the top `hallock_rx.spice` |
 | `models/` | the lumped tank coil and input match, outside the drawn core |
-| `benches/` | ngspice decks, one for each row of the specification |
-| `rtl/`, `tb/` | the controller in SystemVerilog and its Icarus testbench |
-| `python/hallock/` | frequency and lock measurement, band choice, presets, sizing, bench figures |
+| `benches/` | ngspice decks, one for each row of the specification, run by signoff directly or through the commands in `python/hallock/command/` |
+| `rtl/`, `tb/` | the controller in SystemVerilog and its Icarus testbenches (start and reset, lock detection) |
+| `python/hallock/` | frequency and lock measurement, the band of each process, presets, start-up noise, sizing, bench commands |
 | `tests/` | pytest, with self-written inputs in `tests/cases/` |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design review, failure notes and CPU times |
