@@ -30,6 +30,8 @@ xin_dn dn_b dn_a vdd vss sg13g2_buf_1
 
 * controller, co-simulated
 * the bridges switch at mid-supply with in_low equal to in_high, so that no edge passes through x
+* d_cosim's own output delay defaults to 1 ns, which would put the detector's pulses next to a
+* sampling edge of the phase sampler, so it is set near a flip-flop's clock to output
 abridge_in [clk_i_b clk_q_b ref_a up_b dn_b en rst_n bit_tick settle1 settle0]
 + [d_clk_i d_clk_q d_ref d_up d_dn d_en d_rst_n d_tick d_settle1 d_settle0] to_logic
 actl [d_clk_i d_clk_q d_ref d_up d_dn d_en d_rst_n d_tick d_settle1 d_settle0]
@@ -38,7 +40,7 @@ abridge_out [d_div d_loop_closed d_cp_en d_mute d_pd d_locked d_data d_data_vali
 + [l_div l_loop_closed l_cp_en l_mute l_pd locked data data_valid] to_analog
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=50p t_fall=50p
-.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/controller_cosim"]
+.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/controller_cosim"] delay=10p
 
 * logic outputs into the analog blocks, each through a kit cell
 * locked, data and data_valid go to the sensor's logic and leave through the bridge alone

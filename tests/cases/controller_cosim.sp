@@ -13,7 +13,7 @@ abridge_out [d_div d_loop_closed d_cp_en d_mute d_pd d_locked d_data d_data_vali
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f
 + t_rise=50p t_fall=50p
-.model ctl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/controller_cosim"]
+.model ctl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/controller_cosim"] delay=10p
 .ends
 
 * supply and bench sources, 50 ohm
