@@ -1,42 +1,12 @@
 CPU time
 ========
 
-Each ngspice run uses one thread. The times are CPU seconds of one run at the typical corner, from the runs named, on an 8-core machine shared with other runs, so they read somewhat high.
+Each ngspice run uses one thread. An sg13_lv device costs about 12.6 us of CPU per Newton iteration in every time point with every core busy, and 5 to 6 us on a lightly loaded machine, at about three iterations a point, so a bench costs its device count times its time points. The command benches print their simulators' CPU (``cpu_s``) and the time points that their decks report (``time_points``).
 
-.. list-table::
-   :header-rows: 1
+The figures below are from the clean-clone run of ``.ci/run`` named in the README, at the typical corner, with all eight cores busy. The devices are the sg13_lv devices of the largest deck of the bench, kit cells included.
 
-   * - Bench
-     - CPU at tt
-     - Run
-   * - tuning
-     - 435 s
-     - ``signoff sim signoff/hallock.toml tuning --corner tt``
-   * - pushing
-     - 223 s
-     - ``signoff sim signoff/hallock.toml pushing --corner tt``
-   * - startup
-     - 123 s
-     - ``signoff sim signoff/hallock.toml startup --corner tt``
-   * - lna_stability
-     - 2 s
-     - ``signoff sim signoff/hallock.toml lna_stability --corner tt``
-   * - controller_reset
-     - 1 s
-     - ``signoff sim signoff/hallock.toml controller_reset``
-   * - lockrange
-     - about 12 min (21 min of wall time beside other runs)
-     - ``signoff sim signoff/hallock.toml lockrange --corner tt``
-   * - step, one mismatch sample
-     - about 9 min
-     - ``signoff sim signoff/hallock.toml step --corner tt --samples 3``
-   * - pll_stability
-     - over 6 min
-     - ``signoff sim signoff/hallock.toml pll_stability --corner tt``
-   * - wc
-     - over 100 min (not finished; 21 min for the first 400 ns of 1.9 us)
-     - hand run of ``benches/wc.sp`` at tt, 8 ps ceiling, klu
+CPU_TABLE
 
-A complete CI run has not finished yet. The open_step row alone is 48 mismatch samples, about 430 CPU minutes, so a CI run on 8 cores is estimated at 95 minutes with the whole-circuit runs cut off at their 10-minute time-out, against the 30 minutes that CI aims at.
+The whole-circuit run misses its budget of 25 CPU minutes. Its record is 2.05 us (symbols from 1050 ns), and after the start-up noise about 95% of its steps sit on the 8 ps ceiling. A ceiling the free-running deck shares is needed because the trapezoidal rule lowers the tank's frequency by (w h)^2/12, so the preset only holds where both decks integrate alike (``doc/failures/wc_cpu.md``). What remains to be taken out is in the device count: the twelve kit cells hold 44 devices, and inverting cells in place of buffers at the co-simulation boundary would save 18 of them.
 
-The whole-circuit run is far over the plan's 22 minutes. ``doc/failures/wc_cpu.md`` gives the cause and what was tried.
+CI_WALL

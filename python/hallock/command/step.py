@@ -28,7 +28,9 @@ from hallock import band, bench, freq, preset
 DECK = "benches/step.sp"
 F_TARGET = 5.2e9
 TOLERANCE = 2e6
-BEFORE_TOLERANCE = 3e6
+# the figures of the VCO benches are taken within 5 MHz of 5.2 GHz; the run before the opening
+# sits up to 2.5 MHz below the search's last run at tt
+BEFORE_TOLERANCE = 5e6
 STEP = 5e-12
 T_REF = 1 / 81.25e6
 
