@@ -17,29 +17,15 @@ hallock is a 5.2 GHz injection-locked FSK receiver core on IHP SG13G2 for a wear
 
 ## Results
 
-Every figure below is from the schematic, with estimated wire loads, and no row has been judged on an extracted layout yet. No complete `signoff run` has finished in this state of the design, because the whole-circuit run does not fit its time-out (see below), so the figures come from `signoff sim signoff/hallock.toml BENCH --corner C` runs of each bench at each corner, on 2026-12-20. Rows that are not met, and parts not yet built, are listed in `signoff/pending`.
+Every figure below is from the schematic, with estimated wire loads. No row has been judged on an extracted layout yet. The figures come from one `signoff run signoff/hallock.toml`, made by `.ci/run` in a clean clone on 2026-12-21 (RESULTS_RUN). Rows that are not met, and parts not yet built, are listed in `signoff/pending`, and the verdict of that run was VERDICT.
 
-| row | limit | tt | slow_hot | slow_cold | fast_cold | from |
-|---|---|---|---|---|---|---|
-| tuning_low (GHz) | at most 5.1 | 5.036 | 5.043 | 4.998 | 4.958 | schematic |
-| tuning_high (GHz) | at least 5.3 | 5.478 | 5.481 | 5.444 | 5.369 | schematic |
-| lock_range (MHz) | at least 5 | 7.86 | 5.71 | 6.93 | 9.33 | schematic |
-| pushing (MHz/V) | at most 40 | 24.4 | 67.3 (missed) | 101.2 (missed) | 23.1 | schematic |
-| open_step (MHz) | -2 to 2, mean plus and minus 3 sigma | 0.093 (3 samples) | -0.029 | -0.356 | -0.163 to 0.221 (12 samples) | schematic; 3 sigma of mismatch samples at tt and fast_cold, one nominal sample at the slow corners |
-| startup_gain (dB) | at least 10 | 11.62 | 11.21 | 12.27 | 11.40 | schematic |
-| startup_time (ns) | at most 40 | 20.6 | 22.8 | 24.1 | 18.5 | schematic |
-| whole_typical (MHz) | at most 0.3 | not measured | | | | the run needs over 100 CPU minutes and times out |
-| whole_corners (MHz) | at most 0.3 | not measured | not measured | not measured | not measured | as above |
-| active_power (mW) | at most 8 | not measured | | | | as above |
-| lna_stability (mu) | at least 1 | 1.319 | 1.305 | 1.301 | 1.343 | schematic |
-| pll_phase_margin (deg) | at least 45 | 53.8 | 53.0 | 53.7 | 53.9 | schematic |
-| controller_reset (unknown outputs) | 0 | 0 | | | | Icarus, no corner |
-| model_agreement, model_lock_m55, hold_droop, controller_bench, flow rows | | not built | | | | |
+RESULTS_TABLE
 
+The project's own rows add to the specification's: the LNA's mute (lna_mute, at least 20 dB), the division of the top's own prescaler at 5.6 GHz from 300 mV (prescaler_division), and the supply sensitivity of the varactor gate level (varactor_level_supply, at most 10 mV/V).
 
 ## Commands
 
-The whole-circuit run at the typical corner (the main job):
+The whole-circuit run at the typical corner (the main job), which takes about 20 CPU minutes and prints the preset, the symbol errors, the opening error and the active power:
 
     make wc
 
