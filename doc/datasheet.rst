@@ -152,4 +152,4 @@ The lock-and-roll receiver was built in a bulk CMOS process with more supply hea
 Results
 -------
 
-The figures are those of the signoff run named in the README's results table, on the schematic with estimated wire loads. Rows not met are listed in ``signoff/pending`` with their reasons.
+The figures are those of the clean-clone CI run named in the README's results table, on the schematic with estimated wire loads. In the whole-circuit run at tt the controller opened the loop at 865 ns and unmuted the LNA at 963 ns. The four symbols then settled within 0.10, 0.12, 0.22 and 0.13 MHz of plus and minus 1 MHz over the last 150 ns of each, under the 50 mV ripple, and the core drew 6.30 mW while receiving. At fast_cold the worst symbol was 0.29 MHz off and the power 7.71 mW. At the slow corners the loop held lock but lock was not declared before the record ended, and pushing there is 81 to 119 MHz/V against 40. Both are listed in ``signoff/pending`` with their reasons.
