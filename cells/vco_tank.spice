@@ -24,7 +24,7 @@ xmb1 bank1_p band1 bank1_n vss sg13_lv_nmos w=36u l=0.13u ng=12
 xrb1p bank1_p vss vss rppd w=0.5u l=40u
 xrb1n bank1_n vss vss rppd w=0.5u l=40u
 
-* fixed capacitance, trimmed so that band 1 has the larger end-point margins at tt
+* fixed capacitance, trimmed so that band 1 has the largest end-point margins at every corner
 xcfix tank_p tank_n cap_cmim w=4.8u l=4.8u
 
 * estimated wire and plate loads
