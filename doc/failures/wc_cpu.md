@@ -16,3 +16,5 @@ Fixes:
 - The run uses reltol 5e-3 with an 8 ps ceiling. Once the noise has ended, 94 to 96% of the steps sit on the ceiling (a 260 ns hand run: 487 rejected points of 39,427), as they do in the free-running deck that presets vctrl. A 12 ps ceiling at the same reltol left the steps at 9.8 ps on average, under the ceiling, and the whole circuit then ran about 22 MHz faster than the free-running deck at one vctrl, because the trapezoidal rule lowers the tank's frequency by (w h)^2/12. The preset missed by that much and the loop took 1.7 us to lock.
 
 Each bench's CPU, time points and devices are in doc/cpu.rst.
+
+A hand run at tt with the ceiling a quarter smaller, 6 ps, preset at that step (`signoff sim signoff/hallock.toml wc --corner tt` with STEP set to 6 ps in a copy of the tree, 2026-12-21), moved the four symbol errors from -0.097, -0.123, -0.215 and -0.128 MHz to -0.080, -0.081, -0.244 and -0.134 MHz, by 0.041 MHz at most, and the worst from 0.215 to 0.244 MHz. The free-running error during the guard, read over 93 ns under the ripple, moved from -0.40 to +0.33 MHz. The run took 1453 CPU seconds for 387,750 points.
