@@ -60,7 +60,7 @@ The tests, as CI runs them (pytest, then `signoff run signoff/hallock.toml`):
 ## What the project needs
 
 - `signoff`, the sign-off command installed on these machines. It runs every bench at the typical, slow and fast corners and holds each figure to the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
-- ngspice 45 with the OSDI models of the kit, Icarus Verilog 13 (the controller runs inside ngspice through d_cosim), Python 3.10 or later, and the SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
+- ngspice 45 with the OSDI models of the kit, Icarus Verilog 13 (the controller runs inside ngspice through d_cosim), Python 3.10 or later with numpy (the bench commands run as `python3 -m hallock.command.NAME`, and the Makefile puts `python/` on PYTHONPATH), and the SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
 - `.ci/run` makes a Python venv with the packages the project imports (numpy, matplotlib, pytest) and runs the test command in it.
 
 ## Layout
