@@ -16,37 +16,37 @@ The figures below are from the clean-clone run of ``.ci/run`` named in the READM
    * - wc
      - 217
      - 305,957
-     - 1062 s
+     - 1368 s
      - 25 min
    * - step, one mismatch sample
      - 111
-     - 27,800 to 33,200
-     - 53 to 65 s
+     - 27,796 to 33,229
+     - 94 to 128 s
      - 2 min
    * - lockrange
      - 67
      - 147,264
-     - 175 s
+     - 187 s
      - 8 min
    * - tuning
      - 67
      - 113,680
-     - 127 s
+     - 138 s
      - 5 min
    * - pll_stability
      - 67 (VCO runs), 85 (pump and filter)
      - 75,404
-     - 84 s
+     - 96 s
      - 4 min
    * - pushing
      - 67
      - 88,050
-     - 98 s
+     - 140 s
      - 4 min
    * - startup
      - 74
      - 22,808
-     - 29 s
+     - 46 s
      - 2 min
    * - prescaler
      - 79
@@ -64,6 +64,6 @@ The figures below are from the clean-clone run of ``.ci/run`` named in the READM
      - about 1 s
      - 
 
-The whole-circuit run met its budget in that run only because, once the other benches had ended about ten minutes in, the four corners of it had the machine largely to themselves. Its 305,957 points at 3.45 iterations each and 12.6 us a device would take about 48 CPU minutes on a machine busy throughout, against the 25 of the budget. Its record is 2.05 us (symbols from 1050 ns), and after the start-up noise about 95% of its steps sit on the 8 ps ceiling. A ceiling the free-running deck shares is needed because the trapezoidal rule lowers the tank's frequency by (w h)^2/12, so the preset only holds where both decks integrate alike (``doc/failures/wc_cpu.md``). What remains to be taken out is in the device count: the twelve kit cells hold 44 devices, and inverting cells in place of buffers at the co-simulation boundary would save 18 of them.
+The whole-circuit run met its budget in that run because, once the other benches had ended, the four corners of it had the machine largely to themselves, and an earlier clean-clone run on the same netlist took 1062 s. Its 305,957 points at 3.45 iterations each and 12.6 us a device would take about 48 CPU minutes on a machine busy throughout, against the 25 of the budget. Its record is 2.05 us (symbols from 1050 ns), and after the start-up noise about 95% of its steps sit on the 8 ps ceiling. A ceiling the free-running deck shares is needed because the trapezoidal rule lowers the tank's frequency by (w h)^2/12, so the preset only holds where both decks integrate alike (``doc/failures/wc_cpu.md``). What remains to be taken out is in the device count: the twelve kit cells hold 44 devices, and inverting cells in place of buffers at the co-simulation boundary would save 18 of them.
 
-The clean-clone run of ``.ci/run`` started at 04:55 and gave its verdict by 05:28, about 33 minutes on 8 cores, of which the specification check took 1634 s. The top holds 217 devices against the 180 that were aimed at.
+The clean-clone run of ``.ci/run`` started at 05:30 and gave its verdict at 06:08, 37 minutes on 8 cores, of which the specification check took 2171 s. The top holds 217 devices against the 180 that were aimed at.

@@ -17,7 +17,7 @@ hallock is a 5.2 GHz injection-locked FSK receiver core on IHP SG13G2 for a wear
 
 ## Results
 
-Every figure below is from the schematic, with estimated wire loads. No row has been judged on an extracted layout yet. The figures come from one `signoff run signoff/hallock.toml`, made by `.ci/run` in a clean clone on 2026-12-21 (commit e6b2615, which differs from this one in the step bench's check and the documents). Rows that are not met, and parts not yet built, are listed in `signoff/pending`, and the verdict of that run was SIGNOFF FAIL, for the two step samples of note (1) alone: every other failing row was on the list.
+Every figure below is from the schematic, with estimated wire loads. No row has been judged on an extracted layout yet. The figures come from one `signoff run signoff/hallock.toml`, made by `.ci/run` in a clean clone on 2026-12-21 (commit eb5c209, which differs from this one in documents and one comment alone), 37 minutes on 8 cores. Its verdict was SIGNOFF OPEN: every failing row is listed in `signoff/pending`, with the parts not yet built.
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold | from |
 |---|---|---|---|---|---|---|
@@ -25,11 +25,11 @@ Every figure below is from the schematic, with estimated wire loads. No row has 
 | tuning_high (GHz) | at least 5.3 | 5.478 | 5.483 | 5.445 | 5.489 | schematic, band 1 |
 | lock_range (MHz) | at least 5 | 7.72 | 6.19 | 6.89 | 9.24 | schematic |
 | pushing (MHz/V) | at most 40 | 23.7 | 80.9 (missed) | 119.3 (missed) | 21.2 | schematic |
-| open_step (MHz) | -2 to 2, mean plus and minus 3 sigma of 12 samples | -0.583 to 0.131 (1) | -0.478 to 0.311 | -0.452 to 0.314 | -0.631 to -0.068 | schematic |
+| open_step (MHz) | -2 to 2, mean plus and minus 3 sigma of 12 samples | -0.583 to 0.131 | -0.478 to 0.311 | -0.452 to 0.314 | -0.631 to -0.068 | schematic |
 | startup_gain (dB) | at least 10 | 11.73 | 11.29 | 12.44 | 11.69 | schematic |
 | startup_time (ns) | at most 40 | 20.1 | 22.0 | 23.3 | 17.7 | schematic |
 | whole_typical (MHz) | at most 0.3 | 0.215 | | | | schematic |
-| whole_corners (MHz) | at most 0.3 | 0.215 | not measured (2) | not measured (2) | 0.287 | schematic |
+| whole_corners (MHz) | at most 0.3 | 0.215 | not measured (1) | not measured (1) | 0.287 | schematic |
 | active_power (mW) | at most 8 | 6.30 | | | | schematic |
 | lna_stability (mu) | at least 1 | 1.328 | 1.310 | 1.307 | 1.356 | schematic |
 | pll_phase_margin (deg) | at least 45 | 48.9 | 48.5 | 50.7 | 47.3 | schematic |
@@ -39,9 +39,7 @@ Every figure below is from the schematic, with estimated wire loads. No row has 
 | varactor_level_supply (mV/V), own row | -10 to 10 | 1.33 | 2.59 | 3.48 | 1.05 | schematic |
 | model_agreement, model_lock_m55, hold_droop, controller_bench, flow rows | | not built | | | | |
 
-(1) In that run two of the twelve samples at tt stopped at the bench's own check of the frequency before the opening (`doc/failures/step_before_window.md`). The figure is from `signoff sim signoff/hallock.toml step --corner tt --samples 12` after the check was widened to 5 MHz, the same day; the other corners are from the CI run.
-
-(2) The loop was held locked, but the controller did not declare lock before the record ended (`doc/failures/lock_detect_slow_corners.md`).
+(1) The loop was held locked, but the controller did not declare lock before the record ended (`doc/failures/lock_detect_slow_corners.md`).
 
 The project's own rows add to the specification's: the LNA's mute (lna_mute, at least 20 dB), the division of the top's own prescaler at 5.6 GHz from 300 mV (prescaler_division), and the supply sensitivity of the varactor gate level (varactor_level_supply, at most 10 mV/V).
 
