@@ -9,7 +9,6 @@ end-point margins at this corner. The process's band is then run again at a
 
 from hallock import band, bench, preset
 
-CODES = (0, 1, 2, 3)
 ENDS = (band.VCTRL_LOW, band.VCTRL_HIGH)
 COARSE_STEP = 5e-12
 COARSE_STOP = 26e-9
@@ -40,7 +39,7 @@ def main():
     code = band.for_process(corner.process)
 
     ends = {}
-    for other in CODES:
+    for other in preset.CODES:
         ends[other] = tuple(
             preset.free_frequency(corner, f"coarse{other}_{vctrl:g}", other, vctrl,
                                   COARSE_STEP, COARSE_STOP, COARSE_WINDOW)
