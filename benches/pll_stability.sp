@@ -24,16 +24,17 @@ vtank_dc tank_dc 0 0.5
 
 * pump into the filter, commands and loop_closed through kit cells
 * up for 3 ns, then dn for 3 ns, from a filter preset at the locking vctrl
-vup up_src 0 pwl(0 0 2n 0 2.05n {vdd} 5n {vdd} 5.05n 0)
-vdn dn_src 0 pwl(0 0 25n 0 25.05n {vdd} 28n {vdd} 28.05n 0)
+* the pump takes its commands low while asserted, so up and dn reach it through kit inverters
+vup up 0 pwl(0 0 2n 0 2.05n {vdd} 5n {vdd} 5.05n 0)
+vdn dn 0 pwl(0 0 25n 0 25.05n {vdd} 28n {vdd} 28.05n 0)
 vloop loop_src 0 {vdd}
 vcpen cp_en_src 0 {vdd}
-xbup up up_src vdd 0 sg13g2_buf_1
-xbdn dn dn_src vdd 0 sg13g2_buf_1
+xbup up_b up vdd 0 sg13g2_inv_1
+xbdn dn_b dn vdd 0 sg13g2_inv_1
 xclose close loop_src vdd 0 sg13g2_buf_1
 xclose_b close_b loop_src vdd 0 sg13g2_inv_1
 xcpen cp_en cp_en_src vdd 0 sg13g2_buf_1
-xcp up dn pump_out cp_en vb_cp vdd 0 cp
+xcp up_b dn_b pump_out cp_en vb_cp vdd 0 cp
 vpump pump_out cp_out 0
 xhold cp_out vctrl_pump close close_b vdd 0 hold
 xtank_pump tank_dc tank_dc vctrl_pump band0 band1 vb_tank 0 vco_tank

@@ -9,9 +9,11 @@ startup: small-signal loop gain of the core at resonance, then enable from pd hi
 vdd vdd 0 {vdd}
 ibias 0 ib dc 20u
 
-* pd with a 100 ps edge through a kit buffer, en its complement through a kit inverter, as in the top netlist
+* pd with a 100 ps edge through a kit inverter from its complement, en through a kit inverter
+* from pd, as in the top netlist
 vpd pd_src 0 pwl(0 {pd_start * vdd} 2n {pd_start * vdd} 2.1n 0)
-xpd_buf pd pd_src vdd 0 sg13g2_buf_1
+vpd_b pd_b_src 0 pwl(0 {(1 - pd_start) * vdd} 2n {(1 - pd_start) * vdd} 2.1n {vdd})
+xpd_inv pd pd_b_src vdd 0 sg13g2_inv_1
 xen_inv en pd_src vdd 0 sg13g2_inv_4
 
 * static pins from bench sources through 1 kohm, the levels a kit buffer would hold

@@ -16,40 +16,42 @@ xtank tank_p tank_n vctrl band0 band1 vb_tank vss vco_tank
 xpre tank_p tank_n clk_i_a clk_q_a en_a vb_div vdd vss prescaler
 
 * phase detector, pump and hold
-xpfd ref_a fb_a up_a dn_a en_a vdd vss pfd
-xcp up_a dn_a cp_out cp_en_a vb_cp vdd vss cp
+xpfd ref_a fb_a up_b dn_b en_a vdd vss pfd
+xcp up_b dn_b cp_out cp_en_a vb_cp vdd vss cp
 xhold cp_out vctrl close_a close_b_a vdd vss hold
 
-* analog signals into the logic, each read at a kit buffer
+* analog signals into the logic, each read at a kit inverter
 * en, rst_n, bit_tick and settle come from the sensor's logic and reach the controller directly
-xin_ref ref_a ref vdd vss sg13g2_buf_1
-xin_clk_i clk_i_b clk_i_a vdd vss sg13g2_buf_1
-xin_clk_q clk_q_b clk_q_a vdd vss sg13g2_buf_1
-xin_up up_b up_a vdd vss sg13g2_buf_1
-xin_dn dn_b dn_a vdd vss sg13g2_buf_1
+* the controller's wrapper takes clk_i and clk_q back to their own sense
+xin_ref ref_a ref vdd vss sg13g2_inv_1
+xin_clk_i clk_i_b clk_i_a vdd vss sg13g2_inv_1
+xin_clk_q clk_q_b clk_q_a vdd vss sg13g2_inv_1
+xin_up up_l up_b vdd vss sg13g2_inv_1
+xin_dn dn_l dn_b vdd vss sg13g2_inv_1
 
 * controller, co-simulated
 * the bridges switch at mid-supply with in_low equal to in_high, so that no edge passes through x
 * d_cosim's own output delay defaults to 1 ns, which would put the detector's pulses next to a
 * sampling edge of the phase sampler, so it is set near a flip-flop's clock to output
-abridge_in [clk_i_b clk_q_b ref_a up_b dn_b en rst_n bit_tick settle1 settle0]
-+ [d_clk_i d_clk_q d_ref d_up d_dn d_en d_rst_n d_tick d_settle1 d_settle0] to_logic
-actl [d_clk_i d_clk_q d_ref d_up d_dn d_en d_rst_n d_tick d_settle1 d_settle0]
-+ [d_div d_loop_closed d_cp_en d_mute d_pd d_locked d_data d_data_valid] controller
-abridge_out [d_div d_loop_closed d_cp_en d_mute d_pd d_locked d_data d_data_valid]
-+ [l_div l_loop_closed l_cp_en l_mute l_pd locked data data_valid] to_analog
+abridge_in [clk_i_b clk_q_b ref_a up_l dn_l en rst_n bit_tick settle1 settle0]
++ [d_clk_i_b d_clk_q_b d_ref d_up d_dn d_en d_rst_n d_tick d_settle1 d_settle0] to_logic
+actl [d_clk_i_b d_clk_q_b d_ref d_up d_dn d_en d_rst_n d_tick d_settle1 d_settle0]
++ [d_div_b d_close_b d_close d_cp_en_b d_mute_b d_pd_b d_pd d_locked d_data d_data_valid]
++ controller
+abridge_out [d_div_b d_close_b d_close d_cp_en_b d_mute_b d_pd_b d_pd d_locked d_data d_data_valid]
++ [l_div_b l_close_b l_close l_cp_en_b l_mute_b l_pd_b l_pd locked data data_valid] to_analog
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=50p t_fall=50p
 .model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/controller_cosim"] delay=10p
 
-* logic outputs into the analog blocks, each through a kit cell
+* logic outputs into the analog blocks, each through a kit inverter
 * locked, data and data_valid go to the sensor's logic and leave through the bridge alone
-xout_div fb_a l_div vdd vss sg13g2_buf_1
-xout_close close_a l_loop_closed vdd vss sg13g2_buf_1
-xout_close_b close_b_a l_loop_closed vdd vss sg13g2_inv_1
-xout_cp cp_en_a l_cp_en vdd vss sg13g2_buf_1
-xout_mute mute_a l_mute vdd vss sg13g2_buf_4
-xout_pd pd_a l_pd vdd vss sg13g2_buf_1
+xout_div fb_a l_div_b vdd vss sg13g2_inv_1
+xout_close close_a l_close_b vdd vss sg13g2_inv_1
+xout_close_b close_b_a l_close vdd vss sg13g2_inv_1
+xout_cp cp_en_a l_cp_en_b vdd vss sg13g2_inv_1
+xout_mute mute_a l_mute_b vdd vss sg13g2_inv_4
+xout_pd pd_a l_pd_b vdd vss sg13g2_inv_1
 xout_en en_a l_pd vdd vss sg13g2_inv_4
 
 * estimated wire loads of the top-level routes

@@ -2,14 +2,18 @@
 
 // d_cosim maps each vector to bridge nodes from its left bit, so the nodes of
 // an instance are listed in the order of the concatenations below.
+// The analog side reads and drives the logic through kit inverters, so the
+// prescaler clocks arrive inverted and most outputs leave inverted.
 module controller_cosim (
     input  logic [9:0] inputs,
-    output logic [7:0] outputs
+    output logic [9:0] outputs
 );
 
+    logic div, loop_closed, cp_en, mute, pd;
+
     controller core (
-        .clk_i      (inputs[9]),
-        .clk_q      (inputs[8]),
+        .clk_i      (~inputs[9]),
+        .clk_q      (~inputs[8]),
         .ref_clk    (inputs[7]),
         .up         (inputs[6]),
         .dn         (inputs[5]),
@@ -17,14 +21,16 @@ module controller_cosim (
         .rst_n      (inputs[3]),
         .bit_tick   (inputs[2]),
         .settle     (inputs[1:0]),
-        .div        (outputs[7]),
-        .loop_closed(outputs[6]),
-        .cp_en      (outputs[5]),
-        .mute       (outputs[4]),
-        .pd         (outputs[3]),
+        .div        (div),
+        .loop_closed(loop_closed),
+        .cp_en      (cp_en),
+        .mute       (mute),
+        .pd         (pd),
         .locked     (outputs[2]),
         .data       (outputs[1]),
         .data_valid (outputs[0])
     );
+
+    assign outputs[9:3] = {~div, ~loop_closed, loop_closed, ~cp_en, ~mute, ~pd, pd};
 
 endmodule

@@ -11,7 +11,7 @@ Cause: each sg13_lv device costs about 12.6 us per Newton iteration with every c
 | truncation error at reltol 1e-3 | with code models present ngspice holds trtol at 1, and `.options trtol=7` or `20` left the 34,461 points of a 160 ns run unchanged; steps averaged 5.5 ps under an 8 ps ceiling |
 
 Fixes:
-- The top holds 217 devices, 44 of them in twelve kit cells: a detector of two true-single-phase flip-flops (24), prescaler stages whose tails are stopped by the bias block's power-down instead of their own enable networks, single-ended converters of five devices with a matching plate on the unused input, and a bias block without per-branch switches.
+- The top holds 186 devices, 24 of them in twelve kit inverters: a detector of two true-single-phase flip-flops with an OAI21 reset (18), a pump whose enable stops its mirrors instead of gating its switches (19), prescaler stages whose tails are stopped by the bias block's power-down instead of their own enable networks, single-ended converters of five devices with a matching plate on the unused input, and a bias block without per-branch switches. The logic reads and drives the analog blocks through kit inverters, not buffers, and its co-simulation wrapper (`rtl/controller_cosim.sv`) restores the sense of each signal. An earlier lean top of 217 devices, with 44 in twelve kit buffers and inverters, a 24-device detector and a 24-device pump, ran at tt in 1062 and 1368 CPU seconds in two clean-clone CI runs.
 - Start-up noise is a seeded PWL current that ends once the oscillation has built up (`hallock.noise`), so no breakpoint falls after it.
 - The run uses reltol 5e-3 with an 8 ps ceiling. Once the noise has ended, 94 to 96% of the steps sit on the ceiling (a 260 ns hand run: 487 rejected points of 39,427), as they do in the free-running deck that presets vctrl. A 12 ps ceiling at the same reltol left the steps at 9.8 ps on average, under the ceiling, and the whole circuit then ran about 22 MHz faster than the free-running deck at one vctrl, because the trapezoidal rule lowers the tank's frequency by (w h)^2/12. The preset missed by that much and the loop took 1.7 us to lock.
 
