@@ -4,17 +4,25 @@
 xmen_p en_b en vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmen_n en_b en vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-* tail, 2.0 mA at 2.5 uA/um
+* tail, 2.0 mA at 1.25 uA/um
 * the tail gate is not a diode reference: the injection-level replica (xmli, 1/80 of the tail,
 * drain held near the tail's drain by xmci) returns 20 uA through a 1:5 mirror against the
 * 100 uA that the bias block sinks, so the tail's channel-length modulation cancels
-xmtail common vbias vdd vdd sg13_lv_pmos w=800u l=0.26u ng=160
+* minimum length, because at 1.08 V the tail sits near 0.17 V, where the output conductance
+* of a 0.26 um device climbs so steeply that a few mV between its drain and the replica's
+* undo the cancellation
+xmtail common vbias vdd vdd sg13_lv_pmos w=1600u l=0.13u ng=320
 xmret_n return_c level_i vss vss sg13_lv_nmos w=2.5u l=0.13u
 xmret_c return_d common_i return_c vss sg13_lv_nmos w=2.5u l=0.5u
 xmret_d return_d return_d vdd vdd sg13_lv_pmos w=10u l=0.26u ng=2
 xmret_o vbias return_d vdd vdd sg13_lv_pmos w=50u l=0.26u ng=10
 xcdec vdd vbias cap_cmim w=18u l=18u
 xmoff vbias en vdd vdd sg13_lv_pmos w=4u l=0.13u
+
+* common-source filter, 3.0 pF
+* 5 ohm at 10.4 GHz against the pair's 46 ohm, so the ripple at twice the oscillation frequency
+* no longer takes the tail into triode at 1.08 V
+xcfilt common vss cap_cmim w=45u l=45u
 
 * pmos pair, 1.0 mA a side at 8.3 uA/um, gm 10.8 mS
 * coupling 700 fF, 4.2 times the gate; well on the common source
@@ -49,7 +57,7 @@ xri1 gate_i1 level_i vss rppd w=0.5u l=20u
 xri2 gate_i2 level_i vss rppd w=0.5u l=20u
 
 * injection gate level, 25 uA in a 1/10 replica of the injection device
-xmli common_i vbias vdd vdd sg13_lv_pmos w=10u l=0.26u ng=2
+xmli common_i vbias vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4
 xmci level_i level_p common_i common_i sg13_lv_pmos w=1.5u l=0.13u
 xmlr level_i level_i vss vss sg13_lv_nmos w=2.5u l=0.13u
 xcli level_i vss cap_cmim w=10u l=10u

@@ -25,7 +25,7 @@ xrb1p bank1_p vss vss rppd w=0.5u l=40u
 xrb1n bank1_n vss vss rppd w=0.5u l=40u
 
 * fixed capacitance, trimmed so that band 1 has the largest end-point margins at every corner
-xcfix tank_p tank_n cap_cmim w=4.8u l=4.8u
+xcfix tank_p tank_n cap_cmim w=5.2u l=5.2u
 
 * estimated wire and plate loads
 cw_tank_p tank_p vss 20f

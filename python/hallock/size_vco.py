@@ -32,12 +32,12 @@ PMOS_LEVEL = 0.16
 
 # current densities, A per um
 DENSITY = {
-    "tail": 2.5e-6,
+    "tail": 1.25e-6,
     "nmos_pair": 15.6e-6,
     "pmos_pair": 8.3e-6,
     "injection": 10e-6,
 }
-LENGTH = {"tail": 0.26, "nmos_pair": 0.13, "pmos_pair": 0.13, "injection": 0.13}
+LENGTH = {"tail": 0.13, "nmos_pair": 0.13, "pmos_pair": 0.13, "injection": 0.13}
 DEVICE = {"tail": "pmos", "nmos_pair": "nmos", "pmos_pair": "pmos", "injection": "nmos"}
 
 # capacitor ratios
