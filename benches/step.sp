@@ -4,8 +4,8 @@ loop-opening step: vco with its loads, charge pump and hold opened in the contro
 .include models/match.spice
 
 .param band0=0 band1=0 vctrl_preset=0.55 ikick=0
-.param t_open=25n t_ref=12.3077n
-.param tstep=5p tstop=90n tsave=0
+.param t_open=25n t_pump_off=6.15385n
+.param tstep=6p tstop=90n tsave=0
 * trtol lets every step reach tstep, so that the windows before and after the opening,
 * and the search runs, share one step and its frequency error
 .options method=gear trtol=30
@@ -26,17 +26,20 @@ rmute mute_src mute 1k
 rb0 b0_src band0 1k
 rb1 b1_src band1 1k
 
-* controller edges through kit cells: loop_closed falls at t_open, cp_en one reference period later
+* controller edges through kit inverters, as in the top: loop_closed falls at t_open, cp_en half
+* a reference period later
 vloop loop_src 0 pwl(0 {vdd} {t_open} {vdd} {t_open + 50p} 0)
-vcpen cp_en_src 0 pwl(0 {vdd} {t_open + t_ref} {vdd} {t_open + t_ref + 50p} 0)
+vloop_b loop_b_src 0 pwl(0 0 {t_open} 0 {t_open + 50p} {vdd})
+vcpen_b cp_en_b_src 0 pwl(0 0 {t_open + t_pump_off} 0 {t_open + t_pump_off + 50p} {vdd})
 rloop loop_src loop_closed 50
-rcpen cp_en_src cp_en_pin 50
-xclose close loop_closed vdd 0 sg13g2_buf_1
+rloop_b loop_b_src loop_closed_b 50
+rcpen_b cp_en_b_src cp_en_b 50
+xclose close loop_closed_b vdd 0 sg13g2_inv_1
 xclose_b close_b loop_closed vdd 0 sg13g2_inv_1
-xcpen cp_en cp_en_pin vdd 0 sg13g2_buf_1
+xcpen cp_en cp_en_b vdd 0 sg13g2_inv_1
 
-* pump commands held low by a kit cell with its input at ground
-xlow low 0 vdd 0 sg13g2_buf_1
+* pump commands, active low, held high by a kit inverter with its input at ground
+xhigh high 0 vdd 0 sg13g2_inv_1
 
 * idle 100 ohm source into the match
 rsrc_p src_p 0 50
@@ -49,7 +52,7 @@ xlna in_p in_n inj_p inj_n mute en vb_lna vdd 0 lna
 xcore tank_p tank_n inj_p inj_n en vb_vco vdd 0 vco_core
 xtank tank_p tank_n vctrl band0 band1 vb_tank 0 vco_tank
 xcoil tank_p tank_n coil
-xcp low low cp_out cp_en vb_cp vdd 0 cp
+xcp high high cp_out cp_en vb_cp vdd 0 cp
 xhold cp_out vctrl close close_b vdd 0 hold
 
 * prescaler tap and first stage, the top's own subcircuit

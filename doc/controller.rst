@@ -23,12 +23,12 @@ States
      - as acquire
    * - open
      - settle count reached without activity
-     - ``locked`` high, hold gate open, pump disabled a period later, LNA muted
+     - ``locked`` high, hold gate open, pump disabled half a period later, LNA muted
    * - receive
      - 8 periods after open
      - LNA unmuted
 
-Any activity in acquire restarts the quiet count, and any activity in settle returns the controller to acquire, which restarts both counts. ``locked`` rises on the same reference edge as the hold gate opens, and stays high until ``en`` falls. The settle count is set by ``settle[1:0]``: 32, 64, 128 or 256 periods.
+Any activity in acquire restarts the quiet count, and any activity in settle returns the controller to acquire, which restarts both counts. ``locked`` rises on the reference edge that ends settle and stays high until ``en`` falls. The hold gate opens on the falling reference edge that follows, half a period after the detector's pulses, so that no pump pulse is cut short as the gate turns off, and the pump is disabled on the next rising edge. Opened on the rising edge, the gate cut the last pulse short and stepped vctrl by about 3 mV at slow_hot. The settle count is set by ``settle[1:0]``: 32, 64, 128 or 256 periods.
 
 Divider start
 -------------
@@ -42,9 +42,11 @@ Lock detector
 
 UP and DN are sampled on both edges of ``clk_i`` and of ``clk_q``, which gives 16 sample points in each divider period, 0.77 ns or 22.5 degrees apart at 325 MHz. Each sample is retimed by a second flop at least half a clock period later, and the four samples of a ``clk_i`` cycle are gathered on ``clk_i``. The phase of a divider period is the number of UP samples less the number of DN samples over a window of four cycles. The window ends at divider count 3 when ``div`` is the MSB itself and at count 0 when it is a retimed copy, which places the rising edge of ``div`` 1.5 to 2.25 cycles into the window, so the pulses of a locked loop fall near its middle. The reset pulse of the detector is common to UP and DN and cancels, so the phase counts the sample points between the reference and divider edges.
 
-A divider period raises activity when its phase is more than one step from zero, or when it differs from the previous period's phase by one step or more. Each activity event is stretched to the event and five more ``clk_i`` cycles, longer than a reference period while ``clk_i`` stays below 480 MHz, and synchronised into the reference domain. Lock is therefore declared only when the phase has held at one value, within one step of zero, for the 16 quiet periods and the settle count. Settle begins about 21 periods after the last UP or DN pulse long enough to be seen.
+A divider period raises activity when its phase is more than one step from zero, or when it takes the spread of the phase since the last event, its largest value less its smallest, beyond one step. Each activity event is stretched to the event and five more ``clk_i`` cycles, longer than a reference period while ``clk_i`` stays below 480 MHz, and synchronised into the reference domain. Lock is therefore declared only when the phase has stayed within one step of zero, and within two neighbouring values, for the 16 quiet periods and the settle count. Settle begins about 21 periods after the last UP or DN pulse long enough to be seen.
 
-A VCO held off frequency by f_err moves the divided phase by 16 f_err / 5.2 GHz steps a period. One step over the quiet and settle periods bounds the error that each code can resolve. Above it the phase always changes before the count ends and the loop stays closed. Below it lock can be declared with the VCO off frequency by up to that error.
+The spread of one step is allowed because the detector's pulses of a locked loop can end next to a sampling edge. At the slow corners UP ends 35 to 40 ps after DN and both end 730 to 770 ps after the sampling edge that launched the divider's edge, so the next sampling edge, 770 ps on, reads UP alone in single periods as the supply ripple moves the edges. A detector that raised activity on any change of the phase never declared lock there (``doc/failures/lock_detect_slow_corners.md``).
+
+A VCO held off frequency by f_err moves the divided phase by 16 f_err / 5.2 GHz steps a period. Two steps over the quiet and settle periods bound the error that each code can resolve. Above it the phase always spreads by two steps before the count ends and the loop stays closed. Below it lock can be declared with the VCO off frequency by up to that error.
 
 .. list-table::
    :header-rows: 1
@@ -56,20 +58,20 @@ A VCO held off frequency by f_err moves the divided phase by 16 f_err / 5.2 GHz 
    * - 0
      - 32
      - 48
-     - 6.77 MHz
+     - 13.54 MHz
    * - 1
      - 64
      - 80
-     - 4.06 MHz
+     - 8.13 MHz
    * - 2
      - 128
      - 144
-     - 2.26 MHz
+     - 4.51 MHz
    * - 3
      - 256
      - 272
-     - 1.19 MHz
+     - 2.39 MHz
 
-The error is 325 MHz divided by the quiet and settle periods. ``tb/controller_lock_tb.sv`` holds a behavioural VCO at 1.5 times each error, both ways, for a whole beat of the divided phase against the reference and at least four windows, and checks that ``locked`` stays low and the loop stays closed.
+The error is 650 MHz divided by the quiet and settle periods. ``tb/controller_lock_tb.sv`` holds a behavioural VCO at 1.5 times each error, both ways, for a whole beat of the divided phase against the reference and at least four windows, and checks that ``locked`` stays low and the loop stays closed. Its case ``on_tail_dither`` ends UP 60 ps later in two periods of every four, across a sampling edge, and checks that lock is declared.
 
-A locked loop is quiet when the reference and divider edges, as UP and DN reach the controller, are less than one step (0.77 ns) apart. Between one and two steps it depends on where the sample points fall, and beyond two steps it is never quiet. The detector is blind to the width of the reset pulse only while UP and DN fall together. A sample point within the jitter of a UP or DN edge makes the phase toggle by one step and keeps the controller in acquire.
+A locked loop is quiet when the reference and divider edges, as UP and DN reach the controller, are less than one step (0.77 ns) apart. Between one and two steps it depends on where the sample points fall, and beyond two steps it is never quiet. The detector is blind to the width of the reset pulse only while UP and DN fall together. A sample point within the jitter of a UP or DN edge makes the phase toggle by one step, which the allowed spread absorbs.

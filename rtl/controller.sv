@@ -27,8 +27,10 @@ module controller (
     // an event and 5 more prescaler cycles outlast a reference period while
     // clk_i stays below 480 MHz
     localparam int STRETCH_CYCLES = 5;
-    // largest phase, in sampler steps, that still counts as quiet
+    // largest phase, in sampler steps, that still counts as quiet, and largest
+    // spread of the phase since the last event
     localparam logic signed [5:0] QUIET_STEPS = 6'sd1;
+    localparam logic signed [5:0] SPREAD_STEPS = 6'sd1;
 
     typedef enum logic [2:0] {
         OFF     = 3'd0,
@@ -223,9 +225,11 @@ module controller (
     logic [1:0]        window_running, window_last;
     logic signed [5:0] phase_sum;
     logic signed [5:0] phase;
-    logic signed [5:0] phase_held;
+    logic signed [5:0] phase_low, phase_high;
+    logic signed [5:0] low_next, high_next;
     logic              phase_valid;
     logic              phase_event;
+    logic              quiet;
 
     always_ff @(posedge clk_i or negedge clk_rst_n)
         if (!clk_rst_n) begin
@@ -238,12 +242,23 @@ module controller (
 
     assign phase = phase_sum + cycle_net;
 
-    // an event is a phase away from zero by more than QUIET_STEPS, or a
-    // phase that differs from the last window's by a step or more
+    // An event is a phase away from zero by more than QUIET_STEPS, or a phase
+    // that takes the spread since the last event beyond SPREAD_STEPS. One step
+    // of spread is allowed because the detector's pulses of a locked loop can
+    // end next to a sampling edge, where supply ripple alone moves single
+    // periods by one step (slow corners).
+    always_comb begin
+        low_next  = phase_valid && phase_low < phase ? phase_low : phase;
+        high_next = phase_valid && phase_high > phase ? phase_high : phase;
+        quiet     = phase <= QUIET_STEPS && phase >= -QUIET_STEPS
+                    && high_next - low_next <= SPREAD_STEPS;
+    end
+
     always_ff @(posedge clk_i or negedge clk_rst_n)
         if (!clk_rst_n) begin
             phase_sum   <= '0;
-            phase_held  <= '0;
+            phase_low   <= '0;
+            phase_high  <= '0;
             phase_valid <= 1'b0;
             phase_event <= 1'b0;
         end else if (!window_running[1]) begin
@@ -252,10 +267,10 @@ module controller (
             phase_event <= 1'b0;
         end else if (window_last[1]) begin
             phase_sum   <= '0;
-            phase_held  <= phase;
+            phase_low   <= quiet ? low_next : phase;
+            phase_high  <= quiet ? high_next : phase;
             phase_valid <= 1'b1;
-            phase_event <= phase > QUIET_STEPS || phase < -QUIET_STEPS
-                           || (phase_valid && phase != phase_held);
+            phase_event <= !quiet;
         end else begin
             phase_sum   <= phase_sum + cycle_net;
             phase_event <= 1'b0;
@@ -311,6 +326,7 @@ module controller (
     // sampler step for 16 plus the settle count periods.
     state_t     state, state_next;
     logic [8:0] count, count_next;
+    logic       close_request;
 
     always_comb begin
         state_next = state;
@@ -322,7 +338,7 @@ module controller (
                     count_next = '0;
                 end
             ACQUIRE:
-                if (activity || !loop_closed)
+                if (activity || !close_request)
                     count_next = '0;
                 else if (count == 9'(QUIET_PERIODS - 1)) begin
                     state_next = SETTLE;
@@ -365,24 +381,35 @@ module controller (
 
     // registered outputs
     // The pump is enabled once the divider runs, and the hold gate closes a
-    // period later. On opening, loop_closed falls first and cp_en a period
-    // later. The pump parks its output while disabled, which must never reach
-    // a closed hold gate.
+    // period later. On opening, loop_closed falls first and cp_en half a
+    // period later. The pump parks its output while disabled, which must never
+    // reach a closed hold gate.
     always_ff @(posedge ref_clk or negedge ref_rst_n)
         if (!ref_rst_n) begin
-            pd          <= 1'b1;
-            loop_closed <= 1'b0;
-            cp_en       <= 1'b0;
-            mute        <= 1'b1;
-            locked      <= 1'b0;
+            pd            <= 1'b1;
+            close_request <= 1'b0;
+            cp_en         <= 1'b0;
+            mute          <= 1'b1;
+            locked        <= 1'b0;
         end else begin
-            pd          <= state == OFF;
-            loop_closed <= (state == ACQUIRE || state == SETTLE) && cp_en;
-            cp_en       <= ((state == ACQUIRE || state == SETTLE) && running)
-                           || (state == OPEN && count == '0);
-            mute        <= state != RECEIVE;
-            locked      <= state == OPEN || state == RECEIVE;
+            pd            <= state == OFF;
+            close_request <= (state == ACQUIRE || state == SETTLE) && cp_en;
+            cp_en         <= ((state == ACQUIRE || state == SETTLE) && running)
+                             || (state == OPEN && count == '0);
+            mute          <= state != RECEIVE;
+            locked        <= state == OPEN || state == RECEIVE;
         end
+
+    // The hold gate opens on the falling reference edge, half a period after
+    // the detector's pulses. Opened on the rising edge it cut the last pump
+    // pulse short and stepped vctrl by 3 mV at slow_hot.
+    logic close_held;
+
+    always_ff @(negedge ref_clk or negedge ref_rst_n)
+        if (!ref_rst_n) close_held <= 1'b0;
+        else            close_held <= close_request;
+
+    assign loop_closed = close_request | close_held;
 
     // bit decisions, not in this cut
     // rule: phase relative to its value at bit_tick; a bit spans 812 or 813 periods (812.5), so each half-bit

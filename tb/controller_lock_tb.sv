@@ -32,9 +32,10 @@ module controller_lock_tb;
     realtime div_delay = 0.15;
     realtime reset_pulse = 0.2;
 
-    // one step of the divided phase over the quiet and settle periods
+    // two steps of the divided phase over the quiet and settle periods, since
+    // the detector lets the phase spread by one step
     function automatic real resolvable_mhz(input int code);
-        return F_VCO_MHZ / 16.0 / real'(QUIET_PERIODS + (32 << code));
+        return 2.0 * F_VCO_MHZ / 16.0 / real'(QUIET_PERIODS + (32 << code));
     endfunction
 
     // reference, each edge placed from time zero so that rounding never accumulates
@@ -75,7 +76,11 @@ module controller_lock_tb;
         dn_state = 1'b0;
     end
 
-    always @(up_state) up <= #(PFD_DELAY) up_state;
+    // tail_swing delays the end of up in two periods of every four, as supply
+    // ripple moves it at the slow corners
+    realtime tail_swing = 0.0;
+
+    always @(up_state) up <= #(up_state || period % 4 < 2 ? PFD_DELAY : PFD_DELAY + tail_swing) up_state;
     always @(dn_state) dn <= #(PFD_DELAY) dn_state;
 
     // pump charge into the closed loop, as time of up less time of dn since
@@ -140,6 +145,7 @@ module controller_lock_tb;
 
     always @(negedge ref_clk) begin
         logic [4:0] now;
+        #0.05;
         now = {pd, loop_closed, cp_en, mute, locked};
         for (int i = 0; i < 5; i++) begin
             if (now[i] === 1'b1 && sampled[i] === 1'b0) rise[i] = period;
@@ -323,6 +329,11 @@ module controller_lock_tb;
         run_case("on_ref_ahead", 1, 0.0, -20.0, 500.0, 2.0, 0.3, 0.45, 1'b1, 400);
         run_case("on_ref_behind", 2, 0.0, 20.0, 500.0, 0.1, 0.3, 0.45, 1'b1, 400);
         run_case("on_slow_path", 3, 0.0, 0.0, 500.0, 2.5, 0.7, 0.45, 1'b1, 600);
+
+        // up ends on either side of a sampling edge from period to period
+        tail_swing = 0.06;
+        run_case("on_tail_dither", 0, 0.0, 0.0, 500.0, 1.0, 0.3, 0.44, 1'b1, 400);
+        tail_swing = 0.0;
 
         // a quarter of the resolvable error is below resolution, and lock is declared
         run_case("below_slow", 0, -0.25, 0.0, 0.0, 0.1, 0.3, 0.2, 1'b1, held_periods(0, 0.25));

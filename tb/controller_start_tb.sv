@@ -99,14 +99,15 @@ module controller_start_tb;
     end
 
     // output events by reference period
-    // Sampled on the falling edge, so that a change is charged to the rising
-    // edge that caused it.
+    // Sampled just after the falling edge, so that a change is charged to the
+    // period whose rising edge, or the falling edge that follows it, made it.
     logic [4:0] sampled = 'x;
     int rise[5];
     int fall[5];
 
     always @(negedge ref_clk) begin
         logic [4:0] now;
+        #0.05;
         now = {pd, loop_closed, cp_en, mute, locked};
         for (int i = 0; i < 5; i++) begin
             if (now[i] === 1'b1 && sampled[i] === 1'b0) rise[i] = period;

@@ -6,8 +6,8 @@ from hallock import icarus
 
 SETTLE_PERIODS = [32, 64, 128, 256]
 QUIET_PERIODS = 16
-# one 22.5 degree step of the divided phase over the quiet and settle periods
-RESOLVABLE_MHZ = [5200 / 16 / (QUIET_PERIODS + periods) for periods in SETTLE_PERIODS]
+# two 22.5 degree steps of the divided phase over the quiet and settle periods
+RESOLVABLE_MHZ = [2 * 5200 / 16 / (QUIET_PERIODS + periods) for periods in SETTLE_PERIODS]
 CASE = re.compile(
     r"^case (\w+): code=(\d) d_mhz=([+-]\d+\.\d{4}) ratio=([+-]\d+\.\d{2}) pull_mhz=(\d+) "
     r"reset_ns=(\d\.\d{2}) closed_periods=(\d+) locked_periods=(\d+) open_periods=(\d+) "
@@ -74,7 +74,7 @@ def test_held_off_frequency(log, code, sign):
     assert case["longest"] < SETTLE_PERIODS[code]
 
 
-@pytest.mark.parametrize("name", ["on_aligned", "on_ref_ahead", "on_ref_behind", "on_slow_path"])
+@pytest.mark.parametrize("name", ["on_aligned", "on_ref_ahead", "on_ref_behind", "on_slow_path", "on_tail_dither"])
 def test_locks_on_frequency(log, name):
     ((code, case),) = [(code, case) for (found, code), case in cases(log).items() if found == name]
     assert case["result"] == "locked"

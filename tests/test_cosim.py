@@ -14,6 +14,7 @@ VDD = 1.2
 F_CLK = 1 / 3.07692e-9
 T_REF = 12.3077e-9
 STOP = 800e-9
+RESET_RELEASE = 5.1e-9
 
 
 def tool(name):
@@ -50,7 +51,10 @@ def waves(tmp_path_factory):
 
 
 def edges(waves, name, rising):
-    return freq.crossings(waves["time"], waves[name] - VDD / 2, rising=rising)
+    """Edges after the reset is released; before it the outputs are unknown and the
+    bridges hold them at mid-supply, which an inverting output cell may turn either way."""
+    times = freq.crossings(waves["time"], waves[name] - VDD / 2, rising=rising)
+    return times[times > RESET_RELEASE]
 
 
 def level(waves, name, at):
@@ -83,10 +87,11 @@ def test_sequence_through_the_bridges(waves):
     assert 2 * T_REF - 0.5e-9 < cp_rises - pd_falls < 4 * T_REF + 0.5e-9
     assert loop_rises - cp_rises == pytest.approx(T_REF, abs=0.5e-9)
     assert locked_rises - loop_rises == pytest.approx(49 * T_REF, abs=0.5e-9)
-    assert loop_falls - locked_rises == pytest.approx(0, abs=0.5e-9)
-    assert cp_falls - loop_falls == pytest.approx(T_REF, abs=0.5e-9)
+    # the hold gate opens on the falling reference edge, half a period after lock is declared
+    assert loop_falls - locked_rises == pytest.approx(T_REF / 2, abs=0.5e-9)
+    assert cp_falls - loop_falls == pytest.approx(T_REF / 2, abs=0.5e-9)
 
-    after_reset = waves["time"] > 5e-9
+    after_reset = waves["time"] > RESET_RELEASE
     assert np.all(waves["mute"][after_reset] > VDD / 2)
     for name in ("data", "data_valid"):
         assert np.all(waves[name][after_reset] < VDD / 2)

@@ -1,8 +1,8 @@
 """Free-running frequency step when the loop opens.
 
-The process's band is taken and the loop filter is preset, both capacitors at
+The silicon's band is taken and the loop filter is preset, both capacitors at
 one voltage, so that the free-running VCO sits within TOLERANCE of 5.2 GHz.
-benches/step.sp then opens the hold switch and, one reference period later,
+benches/step.sp then opens the hold switch and, half a reference period later,
 disables the pump, as the controller does. The step is the frequency over
 WINDOW after the pump was disabled and the filter has settled, less the
 frequency over WINDOW before the switch opened, both from one run with one
@@ -23,7 +23,7 @@ another sample, and its free-running frequency lay 40 MHz away at tt.
 
 import numpy as np
 
-from hallock import band, bench, freq, preset
+from hallock import bench, freq, preset
 
 DECK = "benches/step.sp"
 F_TARGET = 5.2e9
@@ -31,8 +31,11 @@ TOLERANCE = 2e6
 # the figures of the VCO benches are taken within 5 MHz of 5.2 GHz; the run before the opening
 # sits up to 2.5 MHz below the search's last run at tt
 BEFORE_TOLERANCE = 5e6
-STEP = 5e-12
+STEP = 6e-12
 T_REF = 1 / 81.25e6
+# the controller opens the hold on a falling reference edge and disables the pump on the
+# rising edge after it
+PUMP_OFF = T_REF / 2
 
 # search runs: the first from rest, the others from the state of the run before
 VCTRL_START = 0.48
@@ -52,7 +55,7 @@ WINDOW = 20e-9
 GUARD = 0.5e-9
 SETTLE = 30e-9
 T_OPEN = LEAD + WINDOW + GUARD
-STOP = T_OPEN + T_REF + SETTLE + WINDOW + 1e-9
+STOP = T_OPEN + PUMP_OFF + SETTLE + WINDOW + 1e-9
 
 # nodes that a snapshot treats apart
 COIL = "xcoil.loss"
@@ -166,7 +169,7 @@ def mean_over(t, v, start, stop):
 
 def cubic(t, v, at):
     """v at time at, by the cubic through the four samples around it; a straight line
-    between samples 5 ps apart misses a node that ripples at twice the carrier by
+    between samples 6 ps apart misses a node that ripples at twice the carrier by
     tenths of a millivolt."""
     index = int(np.clip(np.searchsorted(t, at) - 2, 0, len(t) - 4))
     times, values = t[index:index + 4], v[index:index + 4]
@@ -239,7 +242,7 @@ def search(corner, code, nodes):
         cold = data is None
         stop = FIRST_STOP if cold else NEXT_STOP
         params = {**pins, "vctrl_preset": f"{vctrl:.6f}", "t_open": "1u",
-                  "t_ref": f"{T_REF * 1e9:.6f}n", "tstep": f"{STEP * 1e12:g}p",
+                  "t_pump_off": f"{PUMP_OFF * 1e9:.6f}n", "tstep": f"{STEP * 1e12:g}p",
                   "tstop": f"{stop * 1e9:g}n", "tsave": f"{(stop - SEARCH_WINDOW - 0.5e-9) * 1e9:g}n"}
         extra = saved(nodes)
         if cold:
@@ -267,13 +270,13 @@ def search(corner, code, nodes):
 
 # measurement
 
-def opening_edges(t, close, cp_en, vdd, period=T_REF):
+def opening_edges(t, close, cp_en, vdd, delay=PUMP_OFF):
     """Times of the hold opening and of the pump turning off, checked for the controller's order."""
     t_open = freq.edge(t, close, vdd / 2, rising=False)
     t_off = freq.edge(t, cp_en, vdd / 2, rising=False)
-    if not 0.9 * period < t_off - t_open < 1.1 * period:
+    if not 0.9 * delay < t_off - t_open < 1.1 * delay:
         raise ValueError(f"pump off {(t_off - t_open) * 1e9:.3f} ns after the hold opened, "
-                         f"not one reference period ({period * 1e9:.3f} ns)")
+                         f"not half a reference period ({delay * 1e9:.3f} ns)")
     return t_open, t_off
 
 
@@ -311,8 +314,8 @@ def equal_steps(t, start, stop, step=STEP):
 
 def main():
     corner = bench.Corner()
-    code = band.for_process(corner.process)
-    print(f"step: band {code} for process {corner.process}")
+    code = corner.band
+    print(f"step: band {code} for process {corner.process} with {corner.capacitors} capacitors")
     _, deck = corner.compose(DECK).split("\n", 1)
     nodes = held_nodes(deck + corner.netlist.read_text())
     start = snapshot(search(corner, code, nodes), nodes)
@@ -322,7 +325,7 @@ def main():
         **preset.pins(code),
         "vctrl_preset": f"{vctrl:.6f}",
         "t_open": f"{T_OPEN * 1e9:g}n",
-        "t_ref": f"{T_REF * 1e9:.6f}n",
+        "t_pump_off": f"{PUMP_OFF * 1e9:.6f}n",
         "tstep": f"{STEP * 1e12:g}p",
         "tstop": f"{STOP * 1e9:g}n",
         "tsave": f"{(LEAD - 1e-9) * 1e9:g}n",
