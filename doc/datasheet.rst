@@ -35,7 +35,7 @@ Pins
      - bit framing (not used by this cut)
    * - ``band1``, ``band0``
      - logic in
-     - band of the capacitor bank, chosen once for a part by end-point margins (band 1 at every process)
+     - band of the capacitor bank, chosen once for a part by end-point margins (band 1 with typical or worst-case capacitors, band 2 with best-case capacitors)
    * - ``locked``
      - logic out
      - high from the loop's opening on, once the divided phase has held through the quiet and settle counts
@@ -77,7 +77,7 @@ Operation
      - LNA unmuted
      - open
 
-The state machine runs on ``ref``, which is present in every state. The divide-by-4 and the phase sampler run on the prescaler's ``clk_i`` and ``clk_q``, held in reset while ``pd`` is high, with two-flop synchronisers between the domains. UP and DN are sampled on both edges of both clocks, 22.5 degrees of the divided period apart, and any movement of the divided phase in settle returns the controller to acquire. The settle code therefore bounds the frequency error at which lock can be declared:
+The state machine runs on ``ref``, which is present in every state. The divide-by-4 and the phase sampler run on the prescaler's ``clk_i`` and ``clk_q``, held in reset while ``pd`` is high, with two-flop synchronisers between the domains. UP and DN are sampled on both edges of both clocks, 22.5 degrees of the divided period apart, and a divided phase that spreads by more than one step in settle returns the controller to acquire. The settle code therefore bounds the frequency error at which lock can be declared:
 
 .. list-table::
    :header-rows: 1
@@ -87,16 +87,16 @@ The state machine runs on ``ref``, which is present in every state. The divide-b
      - Largest error that can be declared locked
    * - 0
      - 32
-     - 6.77 MHz
+     - 13.54 MHz
    * - 1
      - 64
-     - 4.06 MHz
+     - 8.13 MHz
    * - 2
      - 128
-     - 2.26 MHz
+     - 4.51 MHz
    * - 3
      - 256
-     - 1.19 MHz
+     - 2.39 MHz
 
 A band that cannot reach 64 times the reference is never declared locked, which makes ``locked`` usable to find the band of a part. ``doc/controller.rst`` describes the detector.
 

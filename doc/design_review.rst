@@ -55,7 +55,7 @@ The plan was reviewed against the specification before any circuit was drawn, by
    * - 9
      - Choosing the band nearest 5.2 GHz at mid-range leaves 15 MHz of margin per half-band, and at slow_cold an off-centre band reaches only 5.291 GHz at 0.85 V.
      - Blocks tuning_high at a corner.
-     - The band of each process is the one with the larger of the two end-point margins at both of its temperatures (``hallock.band``), and the tuning bench prints the margins of every band at its corner.
+     - The band of each silicon, its process and capacitor corner, is the one with the larger of the two end-point margins at both of its temperatures and supply ends (``hallock.band``), and the tuning bench prints the margins of every band at its corner.
      - tuning at every corner; ``tests/test_band.py``.
    * - 10
      - The varactors' channels add 0.25 to 0.5 pF to C2 on vctrl, and with the PFD's half-period lag the phase margin falls to 43.8 degrees at fast_cold, while a bench reading only the drawn filter reports 55.
@@ -95,7 +95,7 @@ The first circuit was read as a whole against the plan, with short runs of the b
    * - 14
      - The controller opened the loop with the VCO held 5 to 20 MHz off, because UP and DN were sampled once per clk_i period and a drifting phase stayed unseen for 1 to 2.6 ns of each beat.
      - Blocks band finding by lock detection; opens the loop outside the lock range.
-     - UP and DN are sampled on both edges of clk_i and clk_q, and lock is declared only when the divided phase has held within one step for the quiet and settle counts. The error each settle code can resolve is given in ``doc/controller.rst`` (6.77 to 1.19 MHz).
+     - UP and DN are sampled on both edges of clk_i and clk_q, and lock is declared only when the divided phase has stayed within one step of zero, spreading by at most one step, for the quiet and settle counts. The error each settle code can resolve is given in ``doc/controller.rst`` (13.54 to 2.39 MHz).
      - ``tests/test_controller_lock.py``: the VCO held at 1.5 times each code's error, both ways, keeps locked low and the loop closed.
    * - 15
      - The top and six benches instantiated a first prescaler stage other than the verified one.
@@ -105,17 +105,17 @@ The first circuit was read as a whole against the plan, with short runs of the b
    * - 16
      - Two failure notes described a 26-device phase detector that was not in the cells.
      - Documents disagreed with the design.
-     - The detector in ``cells/pfd.spice`` is now two resettable true-single-phase flip-flops (24 devices), and ``doc/failures/pll_reset_pulse.md`` gives its pulse widths over the corners.
+     - The detector in ``cells/pfd.spice`` is now two resettable true-single-phase flip-flops with an OAI21 reset (18 devices, outputs active low), and ``doc/failures/pll_reset_pulse.md`` gives its pulse widths over the corners.
      - ``benches/pfd_cp.sp`` hand runs at the four corners and two crossings, named in the note.
    * - 17
      - Presets were read 4 to 8 ns after start while the frequency still fell, so pushing was measured near 5.15 GHz at the slow corners, and slow_hot and slow_cold, one silicon, could take different bands.
      - Figures taken at the wrong point; the band rule unchecked.
-     - Every bench takes the band of its process from ``hallock.band`` and searches vctrl for 5.2 GHz over 30 to 40 ns, after the drift has settled. Pushing and the lock range are taken within 5 MHz of 5.2 GHz.
-     - tuning at every corner in the process's band, with every band's margins printed; pushing and lockrange print their free-running frequency.
+     - Every bench takes the band of its silicon (process and capacitor corner) from ``hallock.band`` and searches vctrl for 5.2 GHz over 30 to 40 ns, after the drift has settled. Pushing and the lock range are taken within 5 MHz of 5.2 GHz.
+     - tuning at every corner in the silicon's band, with every band's margins printed; pushing and lockrange print their free-running frequency.
    * - 18
      - The whole-circuit run needed over 100 CPU minutes a corner against a budget of 22.
      - Blocks whole_typical, whole_corners and active_power.
-     - A leaner top (the 84-device detector, the stages' enable networks, the converters and the bias block's spare switches taken out), start-up noise that ends once the VCO runs, and truncation error set by reltol since ngspice holds trtol at 1 with code models present.
+     - A leaner top of 186 devices (the 84-device detector, the stages' enable networks, the converters and the bias block's spare switches taken out, the pump's gating replaced by stopping its mirrors, and kit inverters in place of kit buffers at the logic boundary), start-up noise that ends once the VCO runs, and truncation error set by reltol since ngspice holds trtol at 1 with code models present.
      - ``doc/cpu.rst``: each bench's CPU, time points and devices at tt, and the CI run's wall time.
 
 Second review of the plan
@@ -145,7 +145,7 @@ Four cases were raised by reading the plan and the specification. Each was run o
    * - 3
      - A band choice made again at each temperature can pass both slow corners though no one band works over 0 to 85 C.
      - Held; fixed.
-     - As finding 17: one band per process, the same at slow_hot and slow_cold.
+     - As finding 17: one band per silicon, the same at slow_hot and slow_cold.
      - tuning at slow_hot and slow_cold in the band of the ss process.
    * - 4
      - A 10 us bit is 812.5 reference periods, so half-bit sums of unequal length add the whole accumulated phase, and after about 200 bits at a 0.5 MHz offset zeros read as ones.

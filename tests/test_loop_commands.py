@@ -2,7 +2,7 @@ import pathlib
 
 import pytest
 
-from hallock import bench, preset
+from hallock import band, bench, preset
 from hallock.command import pll_stability, startup
 
 CASES = pathlib.Path(__file__).parent / "cases"
@@ -11,9 +11,10 @@ CASES = pathlib.Path(__file__).parent / "cases"
 class FakeCorner:
     """Stands in for signoff's corner: records each run and writes what the deck would."""
 
-    def __init__(self, folder, process="ss", vdd=1.08, files=None):
+    def __init__(self, folder, process="ss", vdd=1.08, files=None, capacitors="wcs"):
         self.folder = pathlib.Path(folder)
         self.process = process
+        self.capacitors = capacitors
         self.vdd = vdd
         self.files = files or {}
         self.runs = []
@@ -25,6 +26,10 @@ class FakeCorner:
         for target, case in self.files.items():
             (folder / target).write_text((CASES / case).read_text())
         return "", folder
+
+    @property
+    def band(self):
+        return band.for_silicon(self.process, self.capacitors)
 
 
 def printed(capsys):
@@ -38,10 +43,10 @@ def printed(capsys):
 
 # start-up
 
-def test_startup_enables_in_the_band_of_the_process(tmp_path, monkeypatch, capsys):
+def test_startup_enables_in_the_band_of_the_silicon(tmp_path, monkeypatch, capsys):
     corner = FakeCorner(tmp_path, process="ss")
     monkeypatch.setattr(bench, "Corner", lambda: corner)
-    monkeypatch.setattr(startup.band, "PROCESS_BAND", {"tt": 1, "ss": 2, "ff": 1})
+    monkeypatch.setattr(band, "SILICON_BAND", {("tt", "typ"): 1, ("ss", "wcs"): 2, ("ff", "bcs"): 1})
     monkeypatch.setattr(startup.startup, "figures", lambda folder, vdd: {"t90_ns": 21.5})
     startup.main()
 

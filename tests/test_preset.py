@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from hallock import band, freq, lock, preset
+from hallock import band, bench, freq, lock, preset
 from hallock.command import lockrange, step
 
 MHZ = 1e6
@@ -101,14 +101,36 @@ def test_pins_of_each_code():
         preset.pins(4)
 
 
-def test_every_process_has_a_band():
-    for process in ("tt", "ss", "ff"):
-        assert band.for_process(process) in preset.CODES
+def test_every_corner_and_crossing_has_a_band():
+    for silicon in (("tt", "typ"), ("ss", "wcs"), ("ff", "bcs"), ("ss", "bcs"), ("ff", "wcs")):
+        assert band.for_silicon(*silicon) in preset.CODES
 
 
-def test_unknown_process_fails():
+def test_unknown_silicon_fails():
     with pytest.raises(ValueError):
-        band.for_process("sf")
+        band.for_silicon("sf", "typ")
+    with pytest.raises(ValueError):
+        band.for_silicon("ss", "nokit")
+
+
+HEADER = """* corner
+.lib /kit/models/cornerMOSlv.lib mos_ff
+.lib /kit/models/cornerRES.lib res_bcs
+.lib /kit/models/cornerCAP.lib cap_bcs
+.temp 0
+"""
+
+
+def test_capacitor_corner_read_from_the_header():
+    assert bench.capacitor_corner(HEADER) == "bcs"
+    assert bench.capacitor_corner(HEADER.replace("cap_bcs", "cap_wcs")) == "wcs"
+
+
+def test_header_without_one_capacitor_corner_fails():
+    with pytest.raises(SystemExit):
+        bench.capacitor_corner(HEADER.replace("cornerCAP", "cornerDIO"))
+    with pytest.raises(SystemExit):
+        bench.capacitor_corner(HEADER + ".lib /kit/models/cornerCAP.lib cap_typ\n")
 
 
 # lock-range arithmetic
@@ -258,7 +280,7 @@ def test_free_run_must_sit_at_the_target():
 
 # loop-opening step
 
-def opening(step_hz, cp_delay=step.T_REF, stop=step.STOP, dt=2e-12, drift_hz_per_s=0.0):
+def opening(step_hz, cp_delay=step.PUMP_OFF, stop=step.STOP, dt=2e-12, drift_hz_per_s=0.0):
     """A tank that moves by step_hz at the hold opening, with the controller's two edges."""
     t = np.arange(0, stop + dt / 2, dt)
     f = np.where(t < step.T_OPEN, 5.2e9, 5.2e9 + step_hz) + drift_hz_per_s * t
@@ -292,7 +314,7 @@ def test_a_small_step_keeps_its_size_and_sign(step_hz):
 
 def test_windows_clear_the_start_and_the_edges():
     t_open = step.T_OPEN + 0.2e-9
-    t_off = t_open + step.T_REF
+    t_off = t_open + step.PUMP_OFF
     ahead, behind = step.windows(t_open, t_off)
     assert ahead[0] >= step.LEAD
     assert ahead[1] == pytest.approx(t_open - step.GUARD)
@@ -315,7 +337,7 @@ def test_edges_out_of_order_fail():
     t, tank, close, cp_en = opening(1 * MHZ)
     with pytest.raises(ValueError):
         step.opening_edges(t, cp_en, close, 1.2)
-    t, tank, close, cp_en = opening(1 * MHZ, cp_delay=6e-9)
+    t, tank, close, cp_en = opening(1 * MHZ, cp_delay=step.T_REF)
     with pytest.raises(ValueError):
         step.opening_edges(t, close, cp_en, 1.2)
 
@@ -331,7 +353,7 @@ def test_step_needs_the_whole_after_window():
 def test_equal_steps_inside_the_windows_only():
     t = np.arange(0, 10e-9, step.STEP)
     step.equal_steps(t, 1e-9, 9e-9)
-    t[1000] += 1e-12
+    t[round(5e-9 / step.STEP)] += 1e-12
     with pytest.raises(ValueError):
         step.equal_steps(t, 1e-9, 9e-9)
     step.equal_steps(t, 6e-9, 9e-9)
@@ -429,11 +451,12 @@ def test_snapshot_without_a_move_only_levels_the_filter():
 def test_cubic_follows_a_ripple_between_samples():
     t = np.arange(0, 1e-9, step.STEP)
     ripple = 0.02 * np.cos(2 * np.pi * 10.4e9 * t)
-    # a straight line misses the ripple by 0.1 mV here
-    at = 0.4024e-9
+    # half-way between two samples near a peak, where a straight line misses the ripple by
+    # 0.38 mV at a 6 ps step and the cubic by 11 uV
+    at = 64.5 * step.STEP
     exact = 0.02 * np.cos(2 * np.pi * 10.4e9 * at)
     assert abs(np.interp(at, t, ripple) - exact) > 1e-4
-    assert step.cubic(t, ripple, at) == pytest.approx(exact, abs=1e-5)
+    assert step.cubic(t, ripple, at) == pytest.approx(exact, abs=2e-5)
     assert step.cubic(t, 1 + 2 * t + 3e18 * t**2 - 4e27 * t**3, 0.4e-9) == pytest.approx(
         1 + 0.8e-9 + 3e18 * 0.16e-18 - 4e27 * 0.064e-27)
 

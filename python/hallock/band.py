@@ -18,13 +18,20 @@ def choose(ends):
     return max(sorted(ends), key=lambda code: margin(*ends[code]))
 
 
-# the band of each process, chosen once from the tuning bench's end-point margins at every
-# corner of that process, so that slow_hot and slow_cold, one silicon, share one band
-PROCESS_BAND = {"tt": 1, "ss": 1, "ff": 1}
+# the band of each silicon, its process and its capacitor corner, chosen once from the tuning
+# bench's end-point margins at every temperature and supply end, since a part keeps one band
+# over both; the cap_cmim corner moves the tank by more than one band can cover
+SILICON_BAND = {
+    ("tt", "typ"): 1,
+    ("ss", "wcs"): 1,
+    ("ss", "bcs"): 2,
+    ("ff", "bcs"): 2,
+    ("ff", "wcs"): 1,
+}
 
 
-def for_process(process):
-    """The band code that every bench at a corner of this process uses."""
-    if process not in PROCESS_BAND:
-        raise ValueError(f"no band for process {process!r}")
-    return PROCESS_BAND[process]
+def for_silicon(process, capacitors):
+    """The band code that every bench uses at a corner of this process and capacitor corner."""
+    if (process, capacitors) not in SILICON_BAND:
+        raise ValueError(f"no band for process {process!r} with {capacitors!r} capacitors")
+    return SILICON_BAND[process, capacitors]

@@ -13,7 +13,7 @@ import pathlib
 import re
 import resource
 
-from hallock import freq, spice
+from hallock import band, freq, spice
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
@@ -34,6 +34,12 @@ class Corner:
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise SystemExit(f"{path}: missing")
+        self.capacitors = capacitor_corner(self.header.read_text())
+
+    @property
+    def band(self):
+        """The band of this corner's silicon."""
+        return band.for_silicon(self.process, self.capacitors)
 
     def compose(self, deck, params=None, extra=()):
         """The deck with the corner's header and cells; params are .param overrides,
@@ -65,6 +71,14 @@ class Corner:
         folder = self.folder / name
         log = spice.run(self.compose(deck, params, extra), folder, name="run", timeout=timeout)
         return log, folder
+
+
+def capacitor_corner(header):
+    """The cap_cmim corner (typ, wcs or bcs) that a corner header loads."""
+    found = re.findall(r"^\s*\.lib\s+\S*cornerCAP\.lib\s+cap_(\w+)\s*$", header, re.MULTILINE | re.IGNORECASE)
+    if len(found) != 1:
+        raise SystemExit(f"corner header loads {len(found)} capacitor corners, one needed")
+    return found[0].lower()
 
 
 def inline(line):

@@ -1,6 +1,6 @@
 """Control-voltage preset of the free-running VCO at a bench's own corner.
 
-The band is the one that hallock.band gives for the corner's process, since a
+The band is the one that hallock.band gives for the corner's silicon, since a
 part's band is chosen once. The control voltage is searched at the caller's
 own step, because the integration lowers an LC oscillator's frequency by
 about (w h)^2/12, and measured after the start-up drift has settled, so that
@@ -10,7 +10,7 @@ the result holds for the caller's deck at that step.
 import dataclasses
 import math
 
-from hallock import band, bench, noise
+from hallock import bench, noise
 
 DECK = "benches/vco_free.sp"
 CODES = (0, 1, 2, 3)
@@ -134,8 +134,8 @@ def find_vctrl(corner, code, target, step, tolerance=1e6, count=SEARCH_COUNT,
 
 
 def search(corner, target, step, tolerance=1e6, count=SEARCH_COUNT, deck=DECK, params=None):
-    """The process's band, then vctrl for target at step; a Preset."""
-    code = band.for_process(corner.process)
-    print(f"preset: band {code} for process {corner.process}")
+    """The silicon's band, then vctrl for target at step; a Preset."""
+    code = corner.band
+    print(f"preset: band {code} for process {corner.process} with {corner.capacitors} capacitors")
     vctrl, found = find_vctrl(corner, code, target, step, tolerance, count, deck=deck, params=params)
     return Preset(band=code, vctrl=vctrl, frequency=found, step=step)

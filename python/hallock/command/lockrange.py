@@ -1,6 +1,6 @@
 """Lock range at -45 dBm from a 100 ohm differential source.
 
-The process's band is taken and vctrl is searched for 5.2 GHz at the runs'
+The silicon's band is taken and vctrl is searched for 5.2 GHz at the runs'
 step. A free-running run gives f_free, which must lie within FREE_TOLERANCE
 of 5.2 GHz, then the carrier is applied at f_free and at f_free plus and
 minus 5 MHz. Every run starts from the same seeded noise, which stops once
@@ -18,6 +18,7 @@ side that reads below it, or does not lock, is run again to LONG_STOP. A side
 that completes a slip there gives its range from the beat. A side that was
 locked and stays steady over the last LONG_WINDOW keeps its first range, and
 one that locks only late is judged against a centre run of the same length.
+A centre that is still pulling in at STOP sends both sides to LONG_STOP.
 A side that slips so slowly that it neither completes a slip nor moves
 LONG_DRIFT over LONG_WINDOW is still taken as locked, which needs its range
 within about 0.3 MHz of the detuning.
@@ -158,7 +159,7 @@ class Runs:
     def centre(self, name, start, stop, max_drift=MAX_DRIFT):
         _, phase = self.phase(name, 0.0, start, stop)
         if not is_steady(phase, max_drift):
-            raise SystemExit(f"{name}: no lock at f_free, phase moved {np.ptp(phase):.3f} cycles")
+            raise Unsettled(f"{name}: no lock at f_free, phase moved {np.ptp(phase):.3f} cycles")
         print(f"lockrange: {name} locked at f_free, phase {np.mean(phase):+.4f} cycles")
         return float(np.mean(phase))
 
@@ -183,7 +184,10 @@ def confirm_or_rerun(runs, names, sides, ranges, shifts, start):
             print(f"lockrange: {name} side stays locked to {LONG_STOP * 1e9:g} ns")
             continue
         if centre is None:
-            centre = runs.centre("centre_long", final, LONG_STOP, LONG_DRIFT)
+            try:
+                centre = runs.centre("centre_long", final, LONG_STOP, LONG_DRIFT)
+            except Unsettled as reason:
+                raise SystemExit(f"lockrange: {reason}") from None
         ranges[name], _, shifts[name] = judge(times[times >= final], late, centre, sides[name],
                                               max_drift=LONG_DRIFT)
         print(f"lockrange: {name} side locked by {LONG_STOP * 1e9:g} ns, {ranges[name] / 1e6:.3f} MHz")
@@ -211,10 +215,17 @@ def main():
         raise SystemExit(f"lockrange: {reason}") from None
 
     runs = Runs(corner, settings, f_free)
-    centre = runs.centre("centre", start, STOP)
     sides = {"plus": DETUNING, "minus": -DETUNING}
     ranges, shifts, again = {}, {}, []
-    for name, detuning in sides.items():
+    try:
+        centre = runs.centre("centre", start, STOP)
+    except Unsettled as reason:
+        # a centre still pulling in at STOP leaves nothing to judge the short sides against
+        print(f"lockrange: centre unsettled at {STOP * 1e9:g} ns ({reason}), both sides run long")
+        again, sides_short = list(sides), {}
+    else:
+        sides_short = sides
+    for name, detuning in sides_short.items():
         times, phase = runs.phase(name, detuning, start, STOP)
         try:
             ranges[name], state, shifts[name] = judge(times, phase, centre, detuning)

@@ -1,6 +1,6 @@
 """Phase margin of the loop at the corner's own locking control voltage.
 
-The process's band is taken and vctrl is searched for 5.2 GHz at STEP, after
+The silicon's band is taken and vctrl is searched for 5.2 GHz at STEP, after
 the start-up drift has settled. At STEP the gear integration reads the tank
 about 13 MHz below a 1 ps run at tt, so with the corners' gains of 0.9 to
 1.1 GHz/V the vctrl found lies 12 to 15 mV above the locking point. The VCO

@@ -1,6 +1,6 @@
 """Supply pushing of the free-running VCO at 5.2 GHz.
 
-The process's band is taken and vctrl is searched for 5.2 GHz at the run's
+The silicon's band is taken and vctrl is searched for 5.2 GHz at the run's
 step, after the start-up drift has settled. The supply then runs 25 mV below
 and above its corner value with equal steps, so that the integration error is
 common to both runs.

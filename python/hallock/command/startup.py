@@ -2,7 +2,7 @@
 
 benches/startup.sp first sweeps the admittance of the tank node over every
 band and control voltage of the grid for the loop gain. It then enables the
-core from pd high through the bias block, in the process's band with vctrl at
+core from pd high through the bias block, in the silicon's band with vctrl at
 VCTRL, the middle of the control range.
 
 The tank starts from the seeded noise current of hallock.noise. It runs until
@@ -24,7 +24,7 @@ NOISE_STOP = PD_EDGE + 40e-9
 
 def main():
     corner = bench.Corner()
-    code = band.for_process(corner.process)
+    code = corner.band
     params = {**preset.pins(code), "vctrl_enable": f"{VCTRL:.4f}"}
     _, folder = corner.run(DECK, "startup", params, extra=noise.tank_current(NOISE_STOP))
 

@@ -3,7 +3,7 @@
 A part's band is chosen once, so every corner of one process runs the band
 that hallock.band gives for it. Every band is run at both ends of the control
 range at a coarse step, after the start-up drift has settled, to show the
-end-point margins at this corner. The process's band is then run again at a
+end-point margins at this corner. The silicon's band is then run again at a
 1 ps step for the figures.
 """
 
@@ -36,7 +36,7 @@ def figures(code, ends, fine, amplitudes):
 
 def main():
     corner = bench.Corner()
-    code = band.for_process(corner.process)
+    code = corner.band
 
     ends = {}
     for other in preset.CODES:

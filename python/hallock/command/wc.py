@@ -1,6 +1,6 @@
 """Whole-circuit run at one corner.
 
-The process's band is taken and the free-running search of hallock.preset
+The silicon's band is taken and the free-running search of hallock.preset
 finds the control voltage for 64 x 81.25 MHz at the run's own step;
 benches/wc.sp then lets the co-simulated controller lock the loop, open it
 and unmute the LNA, and four 250 ns symbols alternate at plus and minus

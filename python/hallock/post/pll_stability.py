@@ -17,9 +17,10 @@ DIVIDE = 64
 F_REF = 81.25e6
 UP_WINDOW = (3.5e-9, 5e-9)
 DN_WINDOW = (26.5e-9, 28e-9)
-# the fit only reports the parts; it stops at 10 MHz because the varactors' channels, near
-# threshold at a low locking vctrl, add a loss above that which the model leaves out
-FIT_MAX_HZ = 10e6
+# the fit only reports the parts; it stops at 5 MHz, twice the crossover, because the
+# varactors' channels, near threshold at a low locking vctrl, add a loss above that which the
+# model leaves out (2.1 to 2.8% at 10 MHz at the slow corners with best-case capacitors)
+FIT_MAX_HZ = 5e6
 FIT_TOLERANCE = 0.02
 
 

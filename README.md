@@ -69,7 +69,7 @@ The tests, as CI runs them (pytest, then `signoff run signoff/hallock.toml`):
 | `models/` | the lumped tank coil and input match, outside the drawn core |
 | `benches/` | ngspice decks, one for each row of the specification, run by signoff directly or through the commands in `python/hallock/command/` |
 | `rtl/`, `tb/` | the controller in SystemVerilog and its Icarus testbenches (start and reset, lock detection) |
-| `python/hallock/` | frequency and lock measurement, the band of each process, presets, start-up noise, sizing, bench commands |
+| `python/hallock/` | frequency and lock measurement, the band of each silicon corner, presets, start-up noise, sizing, bench commands |
 | `tests/` | pytest, with self-written inputs in `tests/cases/` |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design review, failure notes and CPU times |
