@@ -5,7 +5,7 @@ wc: whole circuit, preset near lock, locked and opened by the controller, four f
 .include models/coil.spice
 
 .param band0=0 band1=1 vctrl_preset=0.55
-.param fc=5.2e9 fdev=1e6 tsym=250n t_sym0=1050n t_store=750n
+.param fc=5.2e9 fdev=1e6 tsym=250n t_sym0=1300n t_store=750n
 .param vs=5.03m tstep=8p
 .param tstop={t_sym0 + 4 * tsym + 2n}
 * trapezoidal with an 8 ps ceiling that most steps reach: the loop locks the VCO at the run's

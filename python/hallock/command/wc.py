@@ -23,7 +23,9 @@ SYMBOLS = (1, -1, 1, -1)
 STEP = 8e-12
 OPTIONS = "method=trap reltol=5e-3 klu"
 GUARD_SETTLE = 5e-9
-T_SYM0 = 1050e-9
+# at slow_cold the loop settles from a preset about 17 mV above its locking vctrl, lock is
+# declared near 1.11 us and the LNA unmuted near 1.22 us (8 reference periods later)
+T_SYM0 = 1300e-9
 # the core is enabled when pd falls, about 50 ns after en
 NOISE_START = 40e-9
 NOISE_STOP = 110e-9

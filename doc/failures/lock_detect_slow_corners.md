@@ -12,3 +12,5 @@ Hand runs of benches/wc.sp that saved the sampler's inputs (the detector's outpu
 The next sampling edge is 770 ps on. UP leads because the pump's source is weaker than its sink at the slow corners, and it ends 35 to 40 ps after DN. The 20 MHz supply ripple moves every edge by about 80 ps over four periods. At slow_cold the end of UP therefore crossed the next sampling edge in single periods (1031, 1129 and 1179 ns), which read one step of phase, and the controller, which raised activity on any change of the phase, restarted its counts each time. slow_hot was 15 ps from the same edge and locked. The margin cannot be made safe by timing alone: the leading edges sit as close to the launching edge, and every delay in the path follows the corner.
 
 Fix: the phase may spread by one step since the last event (`rtl/controller.sv`, `SPREAD_STEPS`), so a phase that toggles between two neighbouring values counts as quiet, while a phase more than one step from zero, or one that moves by two steps, still restarts the counts. The frequency error that each settle code resolves doubles, to 13.54, 8.13, 4.51 and 2.39 MHz (doc/controller.rst), and the lock bench holds the VCO at 1.5 times these. Its case `on_tail_dither` ends UP across a sampling edge in two periods of every four. It locks with the fix and stays in acquire with the former rule (a copy of the RTL with `SPREAD_STEPS` at zero, run by hand, printed five failures for that case).
+
+With the fix, slow_cold still declared lock too late for the record: the hold opened at 1123 ns and the LNA was unmuted at 1216 ns, after the first symbol at 1050 ns (`signoff sim signoff/hallock.toml wc --corner slow_cold`, 2026-12-21). The loop there starts from a preset of 0.487 V, found by the free-running search, but settles near 0.47 V, and the phase of the reference against the divider came in through 230 to 50 ps over the first 500 ns, with periods two steps from zero until about 430 ns, so the 48 quiet periods of settle code 0 end near 1.1 us. The difference of about 17 mV between the free-running preset and the locked control voltage appears at slow_hot too (0.441 against 0.421 V) and is not explained yet. The first symbol now starts at 1300 ns at every corner, which lengthens the record by 250 ns.
