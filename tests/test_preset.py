@@ -124,6 +124,7 @@ HEADER = """* corner
 def test_capacitor_corner_read_from_the_header():
     assert bench.capacitor_corner(HEADER) == "bcs"
     assert bench.capacitor_corner(HEADER.replace("cap_bcs", "cap_wcs")) == "wcs"
+    assert bench.capacitor_corner(HEADER.replace("cap_bcs", "cap_typ_mismatch")) == "typ"
 
 
 def test_header_without_one_capacitor_corner_fails():

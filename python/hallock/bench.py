@@ -74,8 +74,10 @@ class Corner:
 
 
 def capacitor_corner(header):
-    """The cap_cmim corner (typ, wcs or bcs) that a corner header loads."""
-    found = re.findall(r"^\s*\.lib\s+\S*cornerCAP\.lib\s+cap_(\w+)\s*$", header, re.MULTILINE | re.IGNORECASE)
+    """The cap_cmim corner (typ, wcs or bcs) that a corner header loads; a mismatch sample
+    loads the same corner with _mismatch added."""
+    found = re.findall(r"^\s*\.lib\s+\S*cornerCAP\.lib\s+cap_([a-z]+?)(?:_mismatch)?\s*$", header,
+                       re.MULTILINE | re.IGNORECASE)
     if len(found) != 1:
         raise SystemExit(f"corner header loads {len(found)} capacitor corners, one needed")
     return found[0].lower()
