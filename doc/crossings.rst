@@ -103,7 +103,7 @@ Running
 Results
 -------
 
-The run below was made on 2026-12-21 with ``make -j 2 crossings`` from commit c54b769, on one tree for all seven crossings, started at 09:50 UTC. Every figure is from the schematic, and every row was met. The band is the one ``hallock.band`` gives for the crossing's silicon: band 1 with worst-case capacitors, band 2 with best-case ones. open_step is printed without mismatch and not judged, since its row is specified over 12 samples.
+The run below was made on 2026-12-21 with ``make -j 2 crossings`` on the cells, benches and commands of commit c54b769 (the target itself was committed next, in d092f02), on one tree for all seven crossings, started at 09:50 UTC. Every figure is from the schematic, and every row was met. The band is the one ``hallock.band`` gives for the crossing's silicon: band 1 with worst-case capacitors, band 2 with best-case ones. open_step is printed without mismatch and not judged, since its row is specified over 12 samples.
 
 .. list-table::
    :header-rows: 1

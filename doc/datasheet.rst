@@ -70,7 +70,7 @@ Operation
      - closed
    * - open
      - settle count reached
-     - hold gate opens first, pump disabled and parked a period later, LNA muted for 8 periods
+     - hold gate opens first, on the falling reference edge, pump disabled and parked half a period later, LNA muted for 8 periods
      - open
    * - receive
      - 8 periods after open

@@ -17,41 +17,45 @@ hallock is a 5.2 GHz injection-locked FSK receiver core on IHP SG13G2 for a wear
 
 ## Results
 
-Every figure below is from the schematic, with estimated wire loads. No row has been judged on an extracted layout yet. The figures come from one `signoff run signoff/hallock.toml`, made by `.ci/run` in a clean clone on 2026-12-21 (commit eb5c209, which differs from this one in documents and one comment alone), 37 minutes on 8 cores. Its verdict was SIGNOFF OPEN: every failing row is listed in `signoff/pending`, with the parts not yet built.
+Every figure below is from the schematic, with estimated wire loads. No row has been judged on an extracted layout yet. The figures come from the `signoff run signoff/hallock.toml` of `.ci/run` in a clean clone on 2026-12-21 (commit 73ce9c4), except the three whole-circuit rows, which come from `signoff sim signoff/hallock.toml wc` at every corner on the same cells, benches and commands (commit c54b769, 2026-12-21), because the clean-clone run had not finished its whole-circuit runs when this table was written. Every failing row is listed in `signoff/pending`, with the parts not yet built. Each block's shortest bench was also run at seven crossings of process, passives, supply and temperature, outside CI, and met every row there (`doc/crossings.rst`).
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold | from |
 |---|---|---|---|---|---|---|
-| tuning_low (GHz) | at most 5.1 | 5.036 | 5.043 | 4.998 | 5.053 | schematic, band 1 |
-| tuning_high (GHz) | at least 5.3 | 5.478 | 5.483 | 5.445 | 5.489 | schematic, band 1 |
-| lock_range (MHz) | at least 5 | 7.72 | 6.19 | 6.89 | 9.24 | schematic |
-| pushing (MHz/V) | at most 40 | 23.7 | 80.9 (missed) | 119.3 (missed) | 21.2 | schematic |
-| open_step (MHz) | -2 to 2, mean plus and minus 3 sigma of 12 samples | -0.583 to 0.131 | -0.478 to 0.311 | -0.452 to 0.314 | -0.631 to -0.068 | schematic |
-| startup_gain (dB) | at least 10 | 11.73 | 11.29 | 12.44 | 11.69 | schematic |
-| startup_time (ns) | at most 40 | 20.1 | 22.0 | 23.3 | 17.7 | schematic |
-| whole_typical (MHz) | at most 0.3 | 0.215 | | | | schematic |
-| whole_corners (MHz) | at most 0.3 | 0.215 | not measured (1) | not measured (1) | 0.287 | schematic |
-| active_power (mW) | at most 8 | 6.30 | | | | schematic |
+| tuning_low (GHz) | at most 5.1 | 5.044 | 5.043 | 5.000 | 4.963 | schematic, band 1 (band 2 at fast_cold) |
+| tuning_high (GHz) | at least 5.3 | 5.494 | 5.488 | 5.457 | 5.379 | schematic |
+| lock_range (MHz) | at least 5 | 7.35 | 5.95 | 6.49 | 8.98 | schematic |
+| pushing (MHz/V) | at most 40 | 15.3 | 11.8 | 20.1 | 10.1 | schematic |
+| open_step (MHz) | -2 to 2, mean plus and minus 3 sigma of 12 samples | -0.454 to -0.104 | -0.418 to -0.076 | -0.677 to 0.081 | -0.550 to 0.237 | schematic |
+| startup_gain (dB) | at least 10 | 11.97 | 11.55 | 12.59 | 12.00 | schematic |
+| startup_time (ns) | at most 40 | 20.6 | 25.1 | 27.3 | 16.8 | schematic |
+| whole_typical (MHz) | at most 0.3 | 0.151 | | | | schematic |
+| whole_corners (MHz) | at most 0.3 | 0.151 | 0.418 (missed) | 0.059 | 0.576 (missed) | schematic |
+| active_power (mW) | at most 8 | 6.21 | | | | schematic |
 | lna_stability (mu) | at least 1 | 1.328 | 1.310 | 1.307 | 1.356 | schematic |
-| pll_phase_margin (deg) | at least 45 | 48.9 | 48.5 | 50.7 | 47.3 | schematic |
+| pll_phase_margin (deg) | at least 45 | 48.0 | 48.0 | 49.8 | 51.9 | schematic |
 | controller_reset (unknown outputs) | 0 | 0 | | | | Icarus, no corner |
 | lna_mute (dB), own row | at least 20 | 28.95 | 27.61 | 28.41 | 28.86 | schematic |
 | prescaler_division, own row | 15.5 to 16.5 | 15.99 | 15.98 | 15.98 | 15.99 | schematic |
 | varactor_level_supply (mV/V), own row | -10 to 10 | 1.33 | 2.59 | 3.48 | 1.05 | schematic |
 | model_agreement, model_lock_m55, hold_droop, controller_bench, flow rows | | not built | | | | |
 
-(1) The loop was held locked, but the controller did not declare lock before the record ended (`doc/failures/lock_detect_slow_corners.md`).
+The whole-circuit row misses at slow_hot and fast_cold in the third symbol, late in the record, as the free-running VCO drifts toward the edge of the lock range while the varactors draw current from the hold (`signoff/pending`).
 
 The project's own rows add to the specification's: the LNA's mute (lna_mute, at least 20 dB), the division of the top's own prescaler at 5.6 GHz from 300 mV (prescaler_division), and the supply sensitivity of the varactor gate level (varactor_level_supply, at most 10 mV/V).
 
 ## Commands
 
-The whole-circuit run at the typical corner (the main job), which takes about 20 CPU minutes and prints the preset, the symbol errors, the opening error and the active power:
+The whole-circuit run at the typical corner (the main job), which takes about 30 CPU minutes and prints the preset, the symbol errors, the opening error and the active power:
 
     make wc
 
 The tests, as CI runs them (pytest, then `signoff run signoff/hallock.toml`):
 
     make test
+
+Each block's shortest bench at the crossings of process, passives, supply and temperature, outside CI (about 2.3 CPU hours; `make -j 2 crossings` runs two at a time):
+
+    make crossings
 
 `make` alone compiles the co-simulated controller, which both need, and `make tables` makes the gm/ID and FO4 tables that the sizing scripts read.
 
@@ -66,6 +70,7 @@ The tests, as CI runs them (pytest, then `signoff run signoff/hallock.toml`):
 | folder | contents |
 |---|---|
 | `cells/` | one leaf subcircuit a file, the prescaler's chain (`prescaler.spice`, a level above its leaves) and the top `hallock_rx.spice` |
+| `crossings/` | the corners that mix devices and passives, for `make crossings` |
 | `models/` | the lumped tank coil and input match, outside the drawn core |
 | `benches/` | ngspice decks, one for each row of the specification, run by signoff directly or through the commands in `python/hallock/command/` |
 | `rtl/`, `tb/` | the controller in SystemVerilog and its Icarus testbenches (start and reset, lock detection) |
