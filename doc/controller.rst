@@ -28,7 +28,7 @@ States
      - 8 periods after open
      - LNA unmuted
 
-Any activity in acquire restarts the quiet count, and any activity in settle returns the controller to acquire, which restarts both counts. ``locked`` rises on the reference edge that ends settle and stays high until ``en`` falls. The hold gate opens on the falling reference edge that follows, half a period after the detector's pulses, so that no pump pulse is cut short as the gate turns off, and the pump is disabled on the next rising edge. Opened on the rising edge, the gate cut the last pulse short and stepped vctrl by about 3 mV at slow_hot. The settle count is set by ``settle[1:0]``: 32, 64, 128 or 256 periods.
+Any activity in acquire restarts the quiet count, and any activity in settle returns the controller to acquire, which restarts both counts. ``locked`` rises on the reference edge that ends settle and stays high until ``en`` falls. The hold gate opens on the falling reference edge that follows, half a period after the detector's pulses, so that no pump pulse is cut short as the gate turns off, and the pump is disabled on the next rising edge. Opened on the rising edge, the gate turned off while the last pulse still flowed (``doc/failures/hold_opening_pulse.md``). The settle count is set by ``settle[1:0]``: 32, 64, 128 or 256 periods.
 
 Divider start
 -------------

@@ -322,8 +322,9 @@ module controller (
     // state machine
     // Acquire moves to settle after 16 quiet periods with the loop closed,
     // and settle opens the loop after the settle count. Any activity restarts
-    // both counts, so lock is declared only on a phase that held within one
-    // sampler step for 16 plus the settle count periods.
+    // both counts, so lock is declared only on a phase that stayed within one
+    // sampler step of zero, spreading by one step at most, for 16 plus the
+    // settle count periods.
     state_t     state, state_next;
     logic [8:0] count, count_next;
     logic       close_request;
@@ -401,8 +402,8 @@ module controller (
         end
 
     // The hold gate opens on the falling reference edge, half a period after
-    // the detector's pulses. Opened on the rising edge it cut the last pump
-    // pulse short and stepped vctrl by 3 mV at slow_hot.
+    // the detector's pulses. Opened on the rising edge it turned off while the
+    // last pump pulse still flowed.
     logic close_held;
 
     always_ff @(negedge ref_clk or negedge ref_rst_n)
