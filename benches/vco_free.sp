@@ -31,7 +31,7 @@ rb1 b1_src band1 1k
 vctrl vctrl_src 0 {vctrl}
 rctrl vctrl_src vctrl {rctrl}
 xrf vctrl c1_top 0 rppd w=1u l=96.5u
-xc1 c1_top 0 cap_cmim w=89.4u l=89.4u
+xc1 c1_top 0 cap_cmim w=126.4u l=126.4u
 xc2 vctrl 0 cap_cmim w=20u l=20u
 .ic v(vctrl)={vctrl} v(c1_top)={vctrl}
 

@@ -5,12 +5,12 @@ wc: whole circuit, preset near lock, locked and opened by the controller, four f
 .include models/coil.spice
 
 .param band0=0 band1=1 vctrl_preset=0.55
-.param fc=5.2e9 fdev=1e6 tsym=250n t_sym0=1300n t_store=750n
-.param vs=5.03m tstep=8p
+.param fc=5.2e9 fdev=1e6 tsym=250n t_sym0=1000n t_store=600n
+.param vs=5.03m tstep=10p
 .param tstop={t_sym0 + 4 * tsym + 2n}
-* trapezoidal with an 8 ps ceiling that most steps reach: the loop locks the VCO at the run's
+* trapezoidal with a 10 ps ceiling that most steps reach: the loop locks the VCO at the run's
 * own numerical frequency
-.options method=trap reltol=5e-3 klu
+.options method=trap reltol=5e-3 trtol=1 klu
 
 * supply, 50 mV of 20 MHz ripple with 1 ns edges
 vdd vdd 0 pulse({vdd - 0.025} {vdd + 0.025} 0 1n 1n 24n 50n)

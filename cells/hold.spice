@@ -14,11 +14,12 @@ xdp_pump cp_out close cp_out vdd sg13_lv_pmos w=6u l=0.5u
 xdn_ctrl vctrl close_b vctrl vss sg13_lv_nmos w=3u l=0.5u
 xdp_ctrl vctrl close vctrl vdd sg13_lv_pmos w=6u l=0.5u
 
-* loop filter: r 25 kohm in series with c1 12 pF, c2 0.6 pF
+* loop filter: r 25 kohm in series with c1 24 pF, c2 0.6 pF
+* c1 is twice the 12 pF that the loop needs, to halve the droop of vctrl once the loop is open
 * the gate's ron sits in series with the pump's current source, so it adds nothing to
 * the filter's impedance and r carries the whole 25 kohm
 xr vctrl c1_top vss rppd w=1u l=96.5u
-xc1 c1_top vss cap_cmim w=89.4u l=89.4u
+xc1 c1_top vss cap_cmim w=126.4u l=126.4u
 xc2 vctrl vss cap_cmim w=20u l=20u
 
 * estimated wire loads

@@ -68,6 +68,6 @@ The CPU of the benches other than wc and step is from a first clean-clone run of
 
 The top holds 186 devices, from 217: the detector lost its output inverters and resets through one OAI21 gate (18 devices, from 24), the pump stops its mirrors when disabled instead of gating its switches (19, from 24), and the logic reads and drives the analog blocks through twelve kit inverters (24 devices) in place of kit buffers (44). The step bench runs at a 6 ps step, from 5 ps: two samples at tt moved by at most 0.05 MHz against the 5 ps run (-0.33 to -0.26 MHz against -0.30 to -0.28 MHz) and took 102 to 105 CPU s in place of 111 to 123 s (``signoff sim signoff/hallock.toml step --corner tt --samples 2``, 2026-12-21).
 
-The whole-circuit run misses its budget. Its record is now 2.3 us, with the first symbol at 1.3 us so that slow_cold, which declares lock near 1.11 us, has unmuted before it, and it takes about 330,000 points at the 8 ps ceiling. At 186 devices, 3.45 iterations a point and 12.6 us a device iteration, that is about 44 CPU minutes on a busy machine, against 25. The four corners took 1923 to 1992 s in that run. A hand run at tt with the ceiling a quarter smaller, 6 ps, moved the four symbol errors by 0.041 MHz at most on the 217-device top (``doc/failures/wc_cpu.md``). What remains to be taken out is in the record, whose lock and settle counts take 48 reference periods after a preset that sits about 17 mV from the locking control voltage, and in the step ceiling.
+The whole-circuit run still misses its budget, by less than before. Its record is 2.0 us, with the first symbol at 1.0 us, since every corner now declares lock by 791 ns with a preset that holds vctrl (``doc/failures/wc_vctrl_droop.md``). From en to the unmute the controller takes about 72 reference periods: 48 for the lock and settle counts at settle code 0, 8 for the guard and about 16 for the enable, the start-up and the divider's aligned start, so the record is at its floor. The ceiling is 10 ps, and the steps average 8.2 to 9.6 ps (208,817 to 243,292 points) at 3.5 to 3.6 iterations a point. At 186 devices and about 12 us a device iteration that came to 1708 to 1913 CPU s for the deck at the four corners, run five at once on eight cores (``signoff sim signoff/hallock.toml wc``, 2026-12-21), against 25 minutes. A hand run at tt with the ceiling a quarter smaller, 7.5 ps, moved the four symbol errors by 0.053 MHz at most and took 2110 CPU s. What is left over is in the step, which the truncation error at reltol 5e-3 keeps below a larger ceiling, and in the device count.
 
 The clean-clone run of ``.ci/run`` named in the README started at 10:51. Its pytest passed (200 tests), and every bench but the whole-circuit one had finished by 11:16, with the figures in the README. Its whole-circuit runs were still going at 11:25, so its wall time and verdict are not recorded here.

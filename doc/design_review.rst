@@ -60,7 +60,7 @@ The plan was reviewed against the specification before any circuit was drawn, by
    * - 10
      - The varactors' channels add 0.25 to 0.5 pF to C2 on vctrl, and with the PFD's half-period lag the phase margin falls to 43.8 degrees at fast_cold, while a bench reading only the drawn filter reports 55.
      - Fails pll_phase_margin at a corner.
-     - R 25 kOhm, C1 12 pF, C2 0.6 pF drawn. The stability bench reads the whole vctrl capacitance with the varactors from the netlist and includes the half-period lag.
+     - R 25 kOhm, C1 24 pF (twice what the loop needs, against droop), C2 0.6 pF drawn. The stability bench reads the whole vctrl capacitance with the varactors from the netlist and includes the half-period lag.
      - pll_stability at every corner.
    * - 11
      - The CPU budget left out band searches, planted faults and the sequence itself, and each whole-circuit run sat near the default time-out.
@@ -110,12 +110,12 @@ The first circuit was read as a whole against the plan, with short runs of the b
    * - 17
      - Presets were read 4 to 8 ns after start while the frequency still fell, so pushing was measured near 5.15 GHz at the slow corners, and slow_hot and slow_cold, one silicon, could take different bands.
      - Figures taken at the wrong point; the band rule unchecked.
-     - Every bench takes the band of its silicon (process and capacitor corner) from ``hallock.band`` and searches vctrl for 5.2 GHz over 30 to 40 ns, after the drift has settled. Pushing and the lock range are taken within 5 MHz of 5.2 GHz.
+     - Every bench takes the band of its silicon (process and capacitor corner) from ``hallock.band`` and searches vctrl for 5.2 GHz over 30 to 40 ns, after the drift has settled, with vctrl held by the search deck's source (the whole-circuit search once left it floating and read the varactors' start-up kick, ``doc/failures/wc_vctrl_droop.md``). Pushing and the lock range are taken within 5 MHz of 5.2 GHz.
      - tuning at every corner in the silicon's band, with every band's margins printed; pushing and lockrange print their free-running frequency.
    * - 18
      - The whole-circuit run needed over 100 CPU minutes a corner against a budget of 22.
      - Blocks whole_typical, whole_corners and active_power.
-     - A leaner top of 186 devices (the 84-device detector, the stages' enable networks, the converters and the bias block's spare switches taken out, the pump's gating replaced by stopping its mirrors, and kit inverters in place of kit buffers at the logic boundary), start-up noise that ends once the VCO runs, and truncation error set by reltol since ngspice holds trtol at 1 with code models present.
+     - A leaner top of 186 devices (the 84-device detector, the stages' enable networks, the converters and the bias block's spare switches taken out, the pump's gating replaced by stopping its mirrors, and kit inverters in place of kit buffers at the logic boundary), start-up noise that ends once the VCO runs, and truncation error set by reltol since ngspice holds trtol at 1 with code models present. The record is 2.0 us at a 10 ps ceiling, with lock by 791 ns at every corner, and still takes 1708 to 1913 CPU s a corner against 25 minutes.
      - ``doc/cpu.rst``: each bench's CPU, time points and devices at tt, and the CI run's wall time.
 
 Second review of the plan

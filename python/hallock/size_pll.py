@@ -34,7 +34,7 @@ COUPLING_F = 100e-15
 # loop
 ICP = 50e-6
 R_FILTER = 25e3
-C1 = 12e-12
+C1 = 24e-12
 C2 = 0.6e-12
 
 

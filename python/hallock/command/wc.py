@@ -18,14 +18,13 @@ LAST = 150e-9
 SYMBOLS = (1, -1, 1, -1)
 # the whole-circuit deck's integration, which the free-running search shares
 # With code models present ngspice holds trtol at 1, so reltol sets the truncation error.
-# At 5e-3 about 95% of the steps sit on the 8 ps ceiling once the start-up noise has
-# ended, as they do in the free-running deck, so both see one numerical tank frequency.
-STEP = 8e-12
-OPTIONS = "method=trap reltol=5e-3 klu"
+# The free-running search gets trtol 1 as well, so that both decks take the same steps
+# and see one numerical tank frequency.
+STEP = 10e-12
+OPTIONS = "method=trap reltol=5e-3 trtol=1 klu"
 GUARD_SETTLE = 5e-9
-# at slow_cold the loop settles from a preset about 17 mV above its locking vctrl, lock is
-# declared near 1.11 us and the LNA unmuted near 1.22 us (8 reference periods later)
-T_SYM0 = 1300e-9
+# lock is declared near 0.79 us and the LNA unmuted 8 reference periods later
+T_SYM0 = 1000e-9
 # the core is enabled when pd falls, about 50 ns after en
 NOISE_START = 40e-9
 NOISE_STOP = 110e-9
@@ -80,9 +79,10 @@ def main():
     from hallock import preset
 
     corner = bench.Corner()
-    # vctrl is left on the preset filter, so that the charge the varactors draw as the
-    # oscillation builds up is in the preset, as it will be in the whole circuit
-    choice = preset.search(corner, F_CARRIER, STEP, params={"options": OPTIONS, "rctrl": "1e12"})
+    # vctrl is held by the search deck's source: left floating, it still carried the
+    # start-up kick of the varactors' charge at the search window and put the preset
+    # 12 to 25 mV below the locking vctrl
+    choice = preset.search(corner, F_CARRIER, STEP, params={"options": OPTIONS})
     t_sym0 = T_SYM0
     params = {
         "band0": choice.band & 1,

@@ -14,3 +14,5 @@ The next sampling edge is 770 ps on. UP leads because the pump's source is weake
 Fix: the phase may spread by one step since the last event (`rtl/controller.sv`, `SPREAD_STEPS`), so a phase that toggles between two neighbouring values counts as quiet, while a phase more than one step from zero, or one that moves by two steps, still restarts the counts. The frequency error that each settle code resolves doubles, to 13.54, 8.13, 4.51 and 2.39 MHz (doc/controller.rst), and the lock bench holds the VCO at 1.5 times these. Its case `on_tail_dither` ends UP across a sampling edge in two periods of every four. It locks with the fix and stays in acquire with the former rule (a copy of the RTL with `SPREAD_STEPS` at zero, run by hand, printed five failures for that case).
 
 With the fix, slow_cold still declared lock too late for the record: the hold opened at 1123 ns and the LNA was unmuted at 1216 ns, after the first symbol at 1050 ns (`signoff sim signoff/hallock.toml wc --corner slow_cold`, 2026-12-21). The loop there starts from a preset of 0.487 V, found by the free-running search, but settles near 0.47 V, and the phase of the reference against the divider came in through 230 to 50 ps over the first 500 ns, with periods two steps from zero until about 430 ns, so the 48 quiet periods of settle code 0 end near 1.1 us. The difference of about 17 mV between the free-running preset and the locked control voltage appears at slow_hot too (0.441 against 0.421 V) and is not explained yet. The first symbol now starts at 1300 ns at every corner, which lengthens the record by 250 ns.
+
+The offset came from the free-running search, which read the frequency while the start-up kick of the varactors' charge was still on vctrl. With the search holding vctrl, every corner declares lock by 791 ns and the first symbol is back at 1.0 us (doc/failures/wc_vctrl_droop.md).
