@@ -223,6 +223,36 @@ The run below was made on 2026-12-21 with ``make -j 2 crossings`` on the cells, 
 
 The least margins are startup_gain at ``fast_hot_1v08`` (10.44 dB against 10) and lock_range at ``slow_bcs_85c`` (5.42 MHz against 5).
 
+C1 of the loop filter was then doubled to 24 pF against droop (``doc/failures/wc_vctrl_droop.md``). The two testbenches that hold the filter were run again at every crossing with ``make -j 2 crossings CROSSINGS_BENCHES="pll_stability step" CROSSINGS_OUT=build/crossings_hold`` (2026-12-21, 1600 CPU s in all). pll_phase_margin was met at every crossing and the step stayed within 0.35 MHz. The other testbenches hold vctrl at a source and were not run again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row, C1 24 pF
+     - slow_cold_1v08
+     - slow_cold_1v32
+     - fast_hot_1v08
+     - slow_bcs_0c
+     - slow_bcs_85c
+     - fast_wcs_0c
+     - fast_wcs_85c
+   * - pll_phase_margin (deg), at least 45
+     - 53.9
+     - 52.4
+     - 55.7
+     - 58.2
+     - 57.1
+     - 51.8
+     - 50.0
+   * - open_step (MHz), not judged
+     - -0.341
+     - -0.337
+     - -0.131
+     - -0.113
+     - -0.143
+     - -0.010
+     - -0.242
+
 Mended after the first run
 --------------------------
 
