@@ -152,4 +152,6 @@ The lock-and-roll receiver was built in a bulk CMOS process with more supply hea
 Results
 -------
 
-The figures are those of the clean-clone CI run named in the README's results table, on the schematic with estimated wire loads. In the whole-circuit run at tt the controller opened the loop at 865 ns and unmuted the LNA at 963 ns. The four symbols then settled within 0.10, 0.12, 0.22 and 0.13 MHz of plus and minus 1 MHz over the last 150 ns of each, under the 50 mV ripple, and the core drew 6.30 mW while receiving. At fast_cold the worst symbol was 0.29 MHz off and the power 7.71 mW. At the slow corners the loop held lock but lock was not declared before the record ended, and pushing there is 81 to 119 MHz/V against 40. Both are listed in ``signoff/pending`` with their reasons.
+The figures are those of the clean-clone CI run named in the README's results table, on the schematic with estimated wire loads. In the whole-circuit run the controller opened the loop at 791 ns at tt, slow_hot and slow_cold and at 779 ns at fast_cold, and unmuted the LNA eight reference periods later. Under the 50 mV ripple, the four symbols then settled within 0.10 MHz of plus and minus 1 MHz over the last 150 ns of each at every corner (worst 0.100, 0.097, 0.067 and 0.084 MHz at tt, slow_hot, slow_cold and fast_cold). The core drew 6.19 mW at tt while receiving, and 5.05, 4.76 and 7.61 mW at the other three corners.
+
+After the opening, vctrl falls by 2 to 3.4 mV/us in these runs, most of it the simulator's Newton tolerance on the varactors' charge rather than leakage (``doc/failures/wc_vctrl_droop.md``). The hold capacitor C1 is 24 pF, twice what the loop needs, to halve that droop. The droop bench, which is to give the figure for the stretch row at 85 C, is not built yet (``signoff/pending``).

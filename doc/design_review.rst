@@ -115,7 +115,7 @@ The first circuit was read as a whole against the plan, with short runs of the b
    * - 18
      - The whole-circuit run needed over 100 CPU minutes a corner against a budget of 22.
      - Blocks whole_typical, whole_corners and active_power.
-     - A leaner top of 186 devices (the 84-device detector, the stages' enable networks, the converters and the bias block's spare switches taken out, the pump's gating replaced by stopping its mirrors, and kit inverters in place of kit buffers at the logic boundary), start-up noise that ends once the VCO runs, and truncation error set by reltol since ngspice holds trtol at 1 with code models present. The record is 2.0 us at a 10 ps ceiling, with lock by 791 ns at every corner, and still takes 1708 to 1913 CPU s a corner against 25 minutes.
+     - A leaner top of 186 devices (the 84-device detector, the stages' enable networks, the converters and the bias block's spare switches taken out, the pump's gating replaced by stopping its mirrors, and kit inverters in place of kit buffers at the logic boundary), start-up noise that ends once the VCO runs, and truncation error set by reltol since ngspice holds trtol at 1 with code models present. The record is 2.0 us at a 10 ps ceiling, with lock by 791 ns at every corner, and still takes 1552 to 1832 CPU s a corner in CI against 25 minutes.
      - ``doc/cpu.rst``: each bench's CPU, time points and devices at tt, and the CI run's wall time.
 
 Second review of the plan

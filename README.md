@@ -17,35 +17,35 @@ hallock is a 5.2 GHz injection-locked FSK receiver core on IHP SG13G2 for a wear
 
 ## Results
 
-Every figure below is from the schematic, with estimated wire loads. No row has been judged on an extracted layout yet. The figures come from the `signoff run signoff/hallock.toml` of `.ci/run` in a clean clone on 2026-12-21 (commit 73ce9c4), except the three whole-circuit rows, which come from `signoff sim signoff/hallock.toml wc` at every corner on the same cells, benches and commands (commit c54b769, 2026-12-21), because the clean-clone run had not finished its whole-circuit runs when this table was written. Every failing row is listed in `signoff/pending`, with the parts not yet built. Each block's shortest bench was also run at seven crossings of process, passives, supply and temperature, outside CI, and met every row there (`doc/crossings.rst`).
+Every figure below is from the schematic, with estimated wire loads. No row has been judged on an extracted layout yet. The figures come from the `signoff run signoff/hallock.toml` of `.ci/run` in a clean clone on 2026-12-21 (commit bd5e4a9), which ended in SIGNOFF OPEN with every row that is built met. Its rows not yet built, and the figures not yet met, are listed in `signoff/pending`. Each block's shortest bench was also run at seven crossings of process, passives, supply and temperature, outside CI, and met every row there (`doc/crossings.rst`).
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold | from |
 |---|---|---|---|---|---|---|
 | tuning_low (GHz) | at most 5.1 | 5.044 | 5.043 | 5.000 | 4.963 | schematic, band 1 (band 2 at fast_cold) |
 | tuning_high (GHz) | at least 5.3 | 5.494 | 5.488 | 5.457 | 5.379 | schematic |
 | lock_range (MHz) | at least 5 | 7.35 | 5.95 | 6.49 | 8.98 | schematic |
-| pushing (MHz/V) | at most 40 | 15.3 | 11.8 | 20.1 | 10.1 | schematic |
-| open_step (MHz) | -2 to 2, mean plus and minus 3 sigma of 12 samples | -0.454 to -0.104 | -0.418 to -0.076 | -0.677 to 0.081 | -0.550 to 0.237 | schematic |
+| pushing (MHz/V) | at most 40 | 10.1 | 11.9 | 20.1 | 15.3 | schematic |
+| open_step (MHz) | -2 to 2, mean plus and minus 3 sigma of 12 samples | -0.419 to -0.093 | -0.408 to -0.072 | -0.666 to 0.079 | -0.506 to 0.243 | schematic |
 | startup_gain (dB) | at least 10 | 11.97 | 11.55 | 12.59 | 12.00 | schematic |
 | startup_time (ns) | at most 40 | 20.6 | 25.1 | 27.3 | 16.8 | schematic |
-| whole_typical (MHz) | at most 0.3 | 0.151 | | | | schematic |
-| whole_corners (MHz) | at most 0.3 | 0.151 | 0.418 (missed) | 0.059 | 0.576 (missed) | schematic |
-| active_power (mW) | at most 8 | 6.21 | | | | schematic |
+| whole_typical (MHz) | at most 0.3 | 0.100 | | | | schematic |
+| whole_corners (MHz) | at most 0.3 | 0.100 | 0.097 | 0.067 | 0.084 | schematic |
+| active_power (mW) | at most 8 | 6.19 | | | | schematic |
 | lna_stability (mu) | at least 1 | 1.328 | 1.310 | 1.307 | 1.356 | schematic |
-| pll_phase_margin (deg) | at least 45 | 48.0 | 48.0 | 49.8 | 51.9 | schematic |
+| pll_phase_margin (deg) | at least 45 | 52.4 | 51.7 | 53.9 | 57.5 | schematic |
 | controller_reset (unknown outputs) | 0 | 0 | | | | Icarus, no corner |
 | lna_mute (dB), own row | at least 20 | 28.95 | 27.61 | 28.41 | 28.86 | schematic |
 | prescaler_division, own row | 15.5 to 16.5 | 15.99 | 15.98 | 15.98 | 15.99 | schematic |
 | varactor_level_supply (mV/V), own row | -10 to 10 | 1.33 | 2.59 | 3.48 | 1.05 | schematic |
 | model_agreement, model_lock_m55, hold_droop, controller_bench, flow rows | | not built | | | | |
 
-The whole-circuit row misses at slow_hot and fast_cold in the third symbol, late in the record, as the free-running VCO drifts toward the edge of the lock range while the varactors draw current from the hold (`signoff/pending`).
+The CI run took 2982 s (49.7 minutes) on 8 cores, over the 45 minutes that the plan allows, and each whole-circuit run took 1552 to 1832 CPU s against its 25 minutes (`doc/cpu.rst`, `signoff/pending`).
 
 The project's own rows add to the specification's: the LNA's mute (lna_mute, at least 20 dB), the division of the top's own prescaler at 5.6 GHz from 300 mV (prescaler_division), and the supply sensitivity of the varactor gate level (varactor_level_supply, at most 10 mV/V).
 
 ## Commands
 
-The whole-circuit run at the typical corner (the main job), which takes about 30 CPU minutes and prints the preset, the symbol errors, the opening error and the active power:
+The whole-circuit run at the typical corner (the main job), which takes about 29 CPU minutes and prints the preset, the symbol errors, the opening error and the active power:
 
     make wc
 

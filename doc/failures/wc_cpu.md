@@ -19,4 +19,4 @@ Each bench's CPU, time points and devices are in doc/cpu.rst.
 
 A hand run at tt with the ceiling a quarter smaller, 6 ps, preset at that step (`signoff sim signoff/hallock.toml wc --corner tt` with STEP set to 6 ps in a copy of the tree, 2026-12-21), moved the four symbol errors from -0.097, -0.123, -0.215 and -0.128 MHz to -0.080, -0.081, -0.244 and -0.134 MHz, by 0.041 MHz at most, and the worst from 0.215 to 0.244 MHz. The free-running error during the guard, read over 93 ns under the ripple, moved from -0.40 to +0.33 MHz. The run took 1453 CPU seconds for 387,750 points.
 
-Later, with a preset that holds vctrl, every corner declared lock by 791 ns, and the record was cut to 2.0 us with the first symbol at 1.0 us and the ceiling raised to 10 ps, with trtol at 1 in the free-running search too so that both decks take the same steps. The deck then took 1708 to 1913 CPU s at the four corners for 208,817 to 243,292 points, still over the 25 minutes, and a hand run at tt at 7.5 ps moved the symbol errors by 0.053 MHz at most (doc/failures/wc_vctrl_droop.md).
+Later, with a preset that holds vctrl, every corner declared lock by 791 ns, and the record was cut to 2.0 us with the first symbol at 1.0 us and the ceiling raised to 10 ps, with trtol at 1 in the free-running search too so that both decks take the same steps. The deck then took 1708 to 1913 CPU s at the four corners in hand runs made five at once, and 1497 to 1768 s in the clean-clone CI run, for 208,817 to 243,292 points, still over the 25 minutes, and a hand run at tt at 7.5 ps moved the symbol errors by 0.053 MHz at most (doc/failures/wc_vctrl_droop.md).
