@@ -1,10 +1,10 @@
-"""Free-running tuning in the band of the corner's process.
+"""Free-running tuning in the band of the corner's silicon.
 
 A part's band is chosen once, so every corner of one silicon, its process and
-capacitor corner, runs the band that hallock.band gives for it. Every band is run at both ends of the control
-range at a coarse step, after the start-up drift has settled, to show the
-end-point margins at this corner. The silicon's band is then run again at a
-1 ps step for the figures.
+capacitor corner, runs the band that hallock.band gives for it. Every band is
+run at both ends of the control range at a coarse step, after the start-up
+drift has settled, to show the end-point margins at this corner. The silicon's
+band is then run again at a 1 ps step for the figures.
 """
 
 from hallock import band, bench, preset
