@@ -69,3 +69,5 @@ The top holds 186 devices, from 217: the detector lost its output inverters and 
 The whole-circuit run still misses its budget, by less than before. Its record is 2.0 us, with the first symbol at 1.0 us, since every corner now declares lock by 791 ns with a preset that holds vctrl (``doc/failures/wc_vctrl_droop.md``). From en to the unmute the controller takes about 72 reference periods: 48 for the lock and settle counts at settle code 0, 8 for the guard and about 16 for the enable, the start-up and the divider's aligned start, so the record is at its floor. The ceiling is 10 ps, and the steps average 8.2 to 9.6 ps (208,817 to 243,292 points in the deck) at 3.5 to 3.6 iterations a point. At 186 devices and 9 to 12 us a device iteration, the four corners took 1552 to 1832 CPU s in the CI run, against 25 minutes, and 1761 to 1964 s in hand runs made five at once (``signoff sim signoff/hallock.toml wc``, 2026-12-21). A hand run at tt with the ceiling a quarter smaller, 7.5 ps, moved the four symbol errors by 0.053 MHz at most and took 2110 CPU s. What is left over is in the step, which the truncation error at reltol 5e-3 keeps below a larger ceiling, and in the device count (``signoff/pending``, wc_cpu).
 
 The clean-clone run of ``.ci/run`` named in the README started at 13:39 and ended at 14:29, 2982 s on 8 cores, against the 45 minutes of the plan. Its pytest passed (200 tests) in 39 s. signoff hands out its runs in the order of the specification's rows, so the four whole-circuit runs started at 13:58, once the tuning, lock-range, pushing, 48 step and start-up runs had been handed out, and they then ran for about 30 minutes beside the last short benches. Its command benches used 265 CPU minutes in all, against 300 for the whole run.
+
+A second clean-clone run, of commit cf5a3ba (a docstring apart from bd5e4a9), gave the same figures but took 3742 s, with its command benches at 294 CPU minutes and the whole-circuit runs at 2082 to 2294 CPU s, on the same 8 cores with nothing else running. The CPU of a device iteration therefore moves by about a quarter between runs on this machine, and neither run fits the 45 minutes.

@@ -39,7 +39,7 @@ Every figure below is from the schematic, with estimated wire loads. No row has 
 | varactor_level_supply (mV/V), own row | -10 to 10 | 1.33 | 2.59 | 3.48 | 1.05 | schematic |
 | model_agreement, model_lock_m55, hold_droop, controller_bench, flow rows | | not built | | | | |
 
-The CI run took 2982 s (49.7 minutes) on 8 cores, over the 45 minutes that the plan allows, and each whole-circuit run took 1552 to 1832 CPU s against its 25 minutes (`doc/cpu.rst`, `signoff/pending`).
+The CI run took 2982 s (49.7 minutes) on 8 cores, over the 45 minutes that the plan allows, and each whole-circuit run took 1552 to 1832 CPU s against its 25 minutes. A second clean-clone run of commit cf5a3ba gave the same figures in 3742 s (`doc/cpu.rst`, `signoff/pending`).
 
 The project's own rows add to the specification's: the LNA's mute (lna_mute, at least 20 dB), the division of the top's own prescaler at 5.6 GHz from 300 mV (prescaler_division), and the supply sensitivity of the varactor gate level (varactor_level_supply, at most 10 mV/V).
 
