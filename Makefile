@@ -1,11 +1,15 @@
-PYTHON ?= python3
 IVERILOG ?= iverilog
 SIGNOFF ?= signoff
+
+# the project's venv, made on first use; signoff's command benches run python3 from PATH
+VENV = .venv
+PYTHON = $(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 # the benches' commands import hallock from the tree, so that a fresh clone needs no install
 export PYTHONPATH := $(CURDIR)/python$(if $(PYTHONPATH),:$(PYTHONPATH))
 
-.PHONY: all rtl tables test wc crossings
+.PHONY: all rtl tables test wc crossings venv
 
 all: rtl
 
@@ -16,11 +20,19 @@ build/rtl/controller_cosim: rtl/controller_cosim.sv rtl/controller.sv
 	mkdir -p $(@D)
 	$(IVERILOG) -g2012 -o $@ $^
 
-tables:
+venv: $(VENV)/installed
+
+$(VENV)/installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --upgrade pip
+	$(PYTHON) -m pip install -q -e '.[test]'
+	touch $@
+
+tables: venv
 	$(PYTHON) -m hallock.tables
 
 # the whole circuit at the typical corner
-wc: rtl
+wc: rtl venv
 	$(SIGNOFF) sim signoff/hallock.toml wc --corner tt
 
 # each block's shortest bench at the crossings of process, passives, supply and temperature that
@@ -46,13 +58,13 @@ crossings: $(CROSSINGS:%=crossing-%)
 
 # a missed row or a failed bench must not stop the other crossings; each log ends with
 # signoff's table of rows, where a missed or unmeasured row says so
-$(CROSSINGS:%=crossing-%): crossing-%: rtl
+$(CROSSINGS:%=crossing-%): crossing-%: rtl venv
 	mkdir -p $(CROSSINGS_OUT)
 	-/usr/bin/time -f "cpu_s %U %S wall_s %e" -o $(CROSSINGS_OUT)/$*.time \
 		$(SIGNOFF) sim $(word 1,$(crossing_$*)) $(CROSSINGS_BENCHES) --samples 0 \
 		--corner $(word 2,$(crossing_$*)) --at vdd=$(word 3,$(crossing_$*)) --at temp=$(word 4,$(crossing_$*)) \
 		-j $(CROSSINGS_JOBS) --out $(CROSSINGS_OUT)/$* > $(CROSSINGS_OUT)/$*.log 2>&1
 
-test: rtl
+test: rtl venv
 	$(PYTHON) -m pytest
 	$(SIGNOFF) run signoff/hallock.toml
