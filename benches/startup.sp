@@ -1,4 +1,4 @@
-startup: small-signal loop gain of the core at resonance, then enable from pd high through the bias block
+startup: small-signal loop gain of the core at resonance, then enable from the en pin through the bias block
 .include cells/prescaler.spice
 .include models/coil.spice
 .include models/match.spice
@@ -9,10 +9,17 @@ startup: small-signal loop gain of the core at resonance, then enable from pd hi
 vdd vdd 0 {vdd}
 ibias 0 ib dc 20u
 
-* pd with a 100 ps edge through a kit inverter from its complement, en through a kit inverter
-* from pd, as in the top netlist
-vpd pd_src 0 pwl(0 {pd_start * vdd} 2n {pd_start * vdd} 2.1n 0)
-vpd_b pd_b_src 0 pwl(0 {(1 - pd_start) * vdd} 2n {(1 - pd_start) * vdd} 2.1n {vdd})
+* the receiver's en pin rises at 2 ns with a 100 ps edge through 50 ohm into a kit inverter's load
+* the controller releases pd from en with no register, so pd and its complement follow 20 ps
+* later (the input bridge and d_cosim's own delay) with the output bridges' 50 ps edges, into
+* kit inverters as in the top netlist
+.param t_en=2n t_logic=20p
+ven en_pin_src 0 pwl(0 {(1 - pd_start) * vdd} {t_en} {(1 - pd_start) * vdd} {t_en + 100p} {vdd})
+ren en_pin_src en_pin 50
+xen_load en_pin_b en_pin vdd 0 sg13g2_inv_1
+vpd pd_src 0 pwl(0 {pd_start * vdd} {t_en + t_logic} {pd_start * vdd} {t_en + t_logic + 50p} 0)
+vpd_b pd_b_src 0 pwl(0 {(1 - pd_start) * vdd} {t_en + t_logic} {(1 - pd_start) * vdd}
++ {t_en + t_logic + 50p} {vdd})
 xpd_inv pd pd_b_src vdd 0 sg13g2_inv_1
 xen_inv en pd_src vdd 0 sg13g2_inv_4
 
@@ -90,12 +97,12 @@ foreach band 0 1 2 3
   let code = code + 1
 end
 
-* enable: pd falls at 2 ns; reset takes the pins and vctrl back to their parameters
+* enable: en rises at 2 ns; reset takes the pins and vctrl back to their parameters
 alterparam pd_start = 1
 reset
-save v(tank_p) v(tank_n) v(pd)
+save v(tank_p) v(tank_n) v(en_pin)
 tran 3p 60n 0 3p
-wrdata enable.dat v(tank_p) v(tank_n) v(pd)
+wrdata enable.dat v(tank_p) v(tank_n) v(en_pin)
 rusage tranpoints traniter trantime
 .endc
 .end

@@ -116,25 +116,25 @@ def test_loop_gain_missing_point_fails(tmp_path):
 
 # start-up: enable
 
-PD_FALL = (2e-9, 3e-9)
+EN_RISE = (2e-9, 3e-9)
 RAMP = (4e-9, 14e-9)
 SETTLED = 0.8
 FLOOR = 1e-3
 
 
-def enable_file(path, pd_fall=PD_FALL, ramp=RAMP, settled=SETTLED, stop=40e-9, step=1e-12):
-    # pd falls linearly over pd_fall; the amplitude rises linearly from FLOOR over ramp
+def enable_file(path, en_rise=EN_RISE, ramp=RAMP, settled=SETTLED, stop=40e-9, step=1e-12):
+    # en rises linearly over en_rise; the amplitude rises linearly from FLOOR over ramp
     t = np.linspace(0, stop, round(stop / step) + 1)
-    pd = VDD * np.clip((pd_fall[1] - t) / (pd_fall[1] - pd_fall[0]), 0, 1)
+    en = VDD * np.clip((t - en_rise[0]) / (en_rise[1] - en_rise[0]), 0, 1)
     rise = np.clip((t - ramp[0]) / (ramp[1] - ramp[0]), 0, 1)
     amplitude = FLOOR + (settled - FLOOR) * rise
     half = amplitude / 2 * np.sin(2 * np.pi * 5.2e9 * t + 0.4)
-    write(path, TANK + ("v(pd)",), [t, COMMON + half, COMMON - half, pd])
+    write(path, TANK + ("v(en_pin)",), [t, COMMON + half, COMMON - half, en])
 
 
-def expected_t90(pd_fall=PD_FALL, ramp=RAMP, settled=SETTLED):
+def expected_t90(en_rise=EN_RISE, ramp=RAMP, settled=SETTLED):
     reached = ramp[0] + (ramp[1] - ramp[0]) * (0.9 * settled - FLOOR) / (settled - FLOOR)
-    return reached - (pd_fall[0] + pd_fall[1]) / 2
+    return reached - (en_rise[0] + en_rise[1]) / 2
 
 
 def test_envelope_of_a_known_sine():
@@ -145,26 +145,27 @@ def test_envelope_of_a_known_sine():
     assert np.allclose(np.diff(times), 0.5e-9, atol=2e-12)
 
 
-@pytest.mark.parametrize("pd_fall, ramp", [(PD_FALL, RAMP), ((5e-9, 5.2e-9), (6e-9, 26e-9))])
-def test_enable_time_known_ramp(tmp_path, pd_fall, ramp):
-    enable_file(tmp_path / "enable.dat", pd_fall=pd_fall, ramp=ramp)
+@pytest.mark.parametrize("en_rise, ramp", [(EN_RISE, RAMP), ((5e-9, 5.2e-9), (6e-9, 26e-9))])
+def test_enable_time_known_ramp(tmp_path, en_rise, ramp):
+    enable_file(tmp_path / "enable.dat", en_rise=en_rise, ramp=ramp)
     t90, settled = startup.enable_time(tmp_path, VDD)
-    assert t90 == pytest.approx(expected_t90(pd_fall, ramp), abs=0.1e-9)
+    assert t90 == pytest.approx(expected_t90(en_rise, ramp), abs=0.1e-9)
     assert settled == pytest.approx(SETTLED, rel=1e-3)
 
 
-def test_enable_time_from_half_supply(tmp_path):
-    # a supply read as twice its value puts the threshold above pd and no edge is found
+@pytest.mark.parametrize("scale", [0.5, 2])
+def test_enable_time_from_half_supply(tmp_path, scale):
+    # a supply read as half or twice its value moves the threshold on the en ramp
     enable_file(tmp_path / "enable.dat")
-    with pytest.raises(ValueError, match="0 times"):
-        startup.enable_time(tmp_path, 2 * VDD)
+    t90, _ = startup.enable_time(tmp_path, scale * VDD)
+    assert abs(t90 - expected_t90()) > 0.2e-9
 
 
-def test_rising_pd_fails(tmp_path):
+def test_falling_en_fails(tmp_path):
     enable_file(tmp_path / "enable.dat")
     data = np.loadtxt(tmp_path / "enable.dat", skiprows=1)
     data[:, 3] = VDD - data[:, 3]
-    write(tmp_path / "enable.dat", TANK + ("v(pd)",), data.T)
+    write(tmp_path / "enable.dat", TANK + ("v(en_pin)",), data.T)
     with pytest.raises(ValueError, match="0 times"):
         startup.enable_time(tmp_path, VDD)
 
@@ -179,7 +180,7 @@ def test_flat_tank_fails(tmp_path):
     enable_file(tmp_path / "enable.dat")
     data = np.loadtxt(tmp_path / "enable.dat", skiprows=1)
     data[:, 1:3] = COMMON
-    write(tmp_path / "enable.dat", TANK + ("v(pd)",), data.T)
+    write(tmp_path / "enable.dat", TANK + ("v(en_pin)",), data.T)
     with pytest.raises(ValueError, match="too few cycles"):
         startup.enable_time(tmp_path, VDD)
 
@@ -190,13 +191,13 @@ def test_enable_missing_file_fails(tmp_path):
 
 
 def test_oscillation_before_enable_fails(tmp_path):
-    enable_file(tmp_path / "enable.dat", pd_fall=(10e-9, 11e-9), ramp=(0.5e-9, 1.5e-9))
+    enable_file(tmp_path / "enable.dat", en_rise=(10e-9, 11e-9), ramp=(0.5e-9, 1.5e-9))
     with pytest.raises(ValueError):
         startup.enable_time(tmp_path, VDD)
 
 
 def test_enable_after_the_record_settles_fails(tmp_path):
-    enable_file(tmp_path / "enable.dat", pd_fall=(39.96e-9, 39.98e-9), ramp=(0.5e-9, 1.5e-9))
+    enable_file(tmp_path / "enable.dat", en_rise=(39.96e-9, 39.98e-9), ramp=(0.5e-9, 1.5e-9))
     with pytest.raises(ValueError):
         startup.enable_time(tmp_path, VDD)
 
@@ -226,6 +227,6 @@ def test_settled_frequency_of_a_known_sine(tmp_path):
 def test_startup_figures_without_a_good_enable_run_fail(tmp_path, name):
     grid(tmp_path, {})
     if name == "garbled":
-        (tmp_path / "enable.dat").write_text("time v(tank_p) v(tank_n) v(pd)\n0 0.6 0.6 x\n")
+        (tmp_path / "enable.dat").write_text("time v(tank_p) v(tank_n) v(en_pin)\n0 0.6 0.6 x\n")
     with pytest.raises(ValueError):
         startup.figures(tmp_path, VDD)

@@ -2,11 +2,11 @@
 
 benches/startup.sp first sweeps the admittance of the tank node over every
 band and control voltage of the grid for the loop gain. It then enables the
-core from pd high through the bias block, in the silicon's band with vctrl at
-VCTRL, the middle of the control range.
+core from the receiver's en pin through the bias block, in the silicon's band
+with vctrl at VCTRL, the middle of the control range.
 
 The tank starts from the seeded noise current of hallock.noise. It runs until
-40 ns after the pd edge, so that any start-up that meets its row builds up
+40 ns after the en edge, so that any start-up that meets its row builds up
 under noise, and then stops, so that the settled window at the end of the
 record takes no breakpoints from it.
 """
@@ -18,8 +18,8 @@ from hallock.post import startup
 
 DECK = "benches/startup.sp"
 VCTRL = (band.VCTRL_LOW + band.VCTRL_HIGH) / 2
-PD_EDGE = 2e-9
-NOISE_STOP = PD_EDGE + 40e-9
+EN_EDGE = 2e-9
+NOISE_STOP = EN_EDGE + 40e-9
 
 
 def main():

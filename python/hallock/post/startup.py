@@ -7,9 +7,9 @@ everything else on the node (coil, tank, prescaler tap, injection path). The
 row takes the worst point whose resonance lies in the specified range.
 
 Enable: the envelope is the largest |v(tank_p) - v(tank_n)| between
-successive zero crossings; t90 runs from pd falling through half the supply
-to the first envelope point at 90% of the settled amplitude, which is the
-median envelope over the last SETTLED seconds.
+successive zero crossings; t90 runs from the receiver's en pin rising
+through half the supply to the first envelope point at 90% of the settled
+amplitude, which is the median envelope over the last SETTLED seconds.
 """
 
 import pathlib
@@ -80,10 +80,9 @@ def envelope(t, v):
 def enable_time(folder, vdd):
     data = freq.load(folder / "enable.dat")
     t = data["time"]
-    pd = data["v(pd)"]
-    falls = freq.crossings(t, vdd / 2 - pd, rising=True)
-    if len(falls) != 1:
-        raise ValueError(f"pd crosses half the supply downward {len(falls)} times")
+    rises = freq.crossings(t, data["v(en_pin)"] - vdd / 2, rising=True)
+    if len(rises) != 1:
+        raise ValueError(f"en crosses half the supply upward {len(rises)} times")
     times, peaks = envelope(t, data["v(tank_p)"] - data["v(tank_n)"])
     late = times >= t[-1] - SETTLED
     if late.sum() < 10:
@@ -92,13 +91,13 @@ def enable_time(folder, vdd):
     if settled < MIN_AMPLITUDE:
         raise ValueError(f"settled amplitude {settled:.3g} V: the oscillator did not start")
     # a core that already runs while powered down has no start-up to time
-    before = times < falls[0]
+    before = times < rises[0]
     if before.any() and np.max(peaks[before]) > 0.1 * settled:
-        raise ValueError("the tank oscillates before pd falls")
-    reached = np.nonzero((peaks >= 0.9 * settled) & (times > falls[0]))[0]
+        raise ValueError("the tank oscillates before en rises")
+    reached = np.nonzero((peaks >= 0.9 * settled) & (times > rises[0]))[0]
     if len(reached) == 0:
-        raise ValueError("the amplitude never reaches 90% of its settled value after pd falls")
-    return times[reached[0]] - falls[0], settled
+        raise ValueError("the amplitude never reaches 90% of its settled value after en rises")
+    return times[reached[0]] - rises[0], settled
 
 
 def settled_frequency(folder):
