@@ -77,7 +77,7 @@ At reltol 1e-5 the gear run cut most of its steps below the ceiling. Gear's vari
 Results
 -------
 
-The figures below come from ``signoff sim signoff/hallock.toml droop --corner fast_cold --at temp=85 --out DIR``, on the schematic with estimated wire loads. At ff, 1.32 V and 85 C the locking vctrl is 0.4255 V in band 2.
+The figures below come from ``signoff sim signoff/hallock.toml droop --corner fast_cold --at temp=85 --out DIR`` at commit 2161a5a, on the schematic with estimated wire loads. At ff, 1.32 V and 85 C the locking vctrl is 0.4255 V in band 2.
 
 .. list-table::
    :header-rows: 1
