@@ -3,6 +3,8 @@ Controller
 
 The controller (``rtl/controller.sv``) sequences the loop from power-down to receive and declares lock. Its state machine and counters run on ``ref``, which is present in every state. Only the divide-by-4 and the phase sampler run on the prescaler's ``clk_i`` and ``clk_q``, which stop with the VCO, so that domain is held in reset while ``pd`` is high. Signals cross between the domains through two-flop synchronisers.
 
+``pd`` is high while ``rst_n`` or ``en`` is low, taken from the pins without the synchroniser, so the core's start-up time counts from the receiver's enable pin. The state machine still leaves off only on the synchronised ``en``, two or three reference periods later. ``pfd_en`` drives the phase detector's enable, and with it low the detector's flip-flops are held reset and UP and DN are deasserted.
+
 States
 ------
 
@@ -14,21 +16,28 @@ States
      - Outputs
    * - off
      - ``en`` low, or reset
-     - ``pd`` high, loop open, pump off, LNA muted
+     - ``pd`` high (from the pins), loop open, pump off, detector disabled, LNA muted
    * - acquire
-     - ``en`` high
-     - pump enabled once the divider has started aligned to the reference, hold gate closed a period later
+     - ``en`` high, or activity in settle or check
+     - detector enabled, pump enabled once the divider has started aligned to the reference, hold gate closed a period later
    * - settle
      - 16 quiet periods with the loop closed
      - as acquire
-   * - open
+   * - check
      - settle count reached without activity
+     - detector disabled, hold gate closed, pump enabled and idle
+   * - open
+     - 5 check periods without activity
      - ``locked`` high, hold gate open, pump disabled half a period later, LNA muted
    * - receive
      - 8 periods after open
      - LNA unmuted
 
-Any activity in acquire restarts the quiet count, and any activity in settle returns the controller to acquire, which restarts both counts. ``locked`` rises on the reference edge that ends settle and stays high until ``en`` falls. The hold gate opens on the falling reference edge that follows, half a period after the detector's pulses, so that no pump pulse is cut short as the gate turns off, and the pump is disabled on the next rising edge. Opened on the rising edge, the gate turned off while the last pulse still flowed (``doc/failures/hold_opening_pulse.md``). The settle count is set by ``settle[1:0]``: 32, 64, 128 or 256 periods.
+Any activity in acquire restarts the quiet count, and any activity in settle or check returns the controller to acquire, which restarts both counts. The settle count is set by ``settle[1:0]``: 32, 64, 128 or 256 periods. ``pfd_en``, like the hold gate, changes only on the falling reference edge, half a period away from the detector's pulses. It falls on the falling edge after settle ends, while the hold gate stays closed and the pump stays enabled. ``locked`` rises on the reference edge that ends check and stays high until ``en`` falls. The hold gate opens on the falling reference edge that follows, so that no pump pulse is cut short as the gate turns off, and the pump is disabled on the next rising edge. Opened on the rising edge, the gate turned off while the last pulse still flowed (``doc/failures/hold_opening_pulse.md``). The LNA is unmuted 8 periods after ``locked`` rises.
+
+Check exists because the lock detector reports a period's phase several periods after its reference edge. Without it the detector stayed enabled up to the opening, so the pulses of the last rising edges flowed into the closed hold, and a late or lost divider edge kept UP asserted until the gate opened (about 6 ns of 50 uA). That period's phase reached the state machine only after the opening (``doc/failures/pump_before_opening.md``). In check the last enabled period's pulse is cut where ``pfd_en`` falls, half a period after its reference edge, and its phase reaches the state machine while the loop is still closed. A period's phase reaches the reference domain as activity three periods after its reference edge (36.9 ns, the prescaler-domain event itself 13.9 to 16.2 ns after it), and the state machine acts on it at the fourth edge. ``tb/controller_lock_tb.sv`` measures this with a divider edge lost in the last enabled period, at eight ``clk_i`` phases that reach every retimed divider copy, and check lasts one period more, 5 periods. A check of 3 periods opened the loop in that case.
+
+The detector stays disabled in open and receive. Bit decisions, which are not in this cut, will need it enabled in receive with the pump disabled.
 
 Divider start
 -------------

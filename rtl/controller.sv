@@ -17,6 +17,7 @@ module controller (
     output logic       cp_en,
     output logic       mute,
     output logic       pd,
+    output logic       pfd_en,
     output logic       locked,
     output logic       data,
     output logic       data_valid
@@ -24,6 +25,10 @@ module controller (
 
     localparam int QUIET_PERIODS = 16;
     localparam int GUARD_PERIODS = 8;
+    // A period's phase reaches the reference domain as activity three periods
+    // after its reference edge, and the state machine acts on it at the fourth
+    // edge (measured in tb/controller_lock_tb.sv). Check lasts one period more.
+    localparam int CHECK_PERIODS = 5;
     // an event and 5 more prescaler cycles outlast a reference period while
     // clk_i stays below 480 MHz
     localparam int STRETCH_CYCLES = 5;
@@ -37,7 +42,8 @@ module controller (
         ACQUIRE = 3'd1,
         SETTLE  = 3'd2,
         OPEN    = 3'd3,
-        RECEIVE = 3'd4
+        RECEIVE = 3'd4,
+        CHECK   = 3'd5
     } state_t;
 
     // reference domain reset and enable
@@ -55,6 +61,15 @@ module controller (
         if (!ref_rst_n) en_sync <= 2'b00;
         else            en_sync <= {en_sync[0], en};
     assign enabled = en_sync[1];
+
+    // power-down
+    // pd follows the pins without the synchroniser, so that the core's
+    // start-up counts from en. The state machine leaves off only on the
+    // synchronised en, two or three reference periods later.
+    // always_comb, not assign: it runs once at time zero after every flop
+    // waits on its reset, so a pin held low from time zero still resets the
+    // prescaler domain while its clocks are stopped.
+    always_comb pd = !(rst_n && en);
 
     // prescaler domain reset
     // The divider and the sampler are held in reset while pd is high, because
@@ -321,10 +336,12 @@ module controller (
 
     // state machine
     // Acquire moves to settle after 16 quiet periods with the loop closed,
-    // and settle opens the loop after the settle count. Any activity restarts
-    // both counts, so lock is declared only on a phase that stayed within one
-    // sampler step of zero, spreading by one step at most, for 16 plus the
-    // settle count periods.
+    // and settle to check after the settle count. Check disables the detector
+    // and keeps the loop closed with the pump idle until the phase of the last
+    // enabled period has reached activity, then opens the loop. Any activity
+    // restarts both counts, so lock is declared only on a phase that stayed
+    // within one sampler step of zero, spreading by one step at most, for 16
+    // plus the settle count periods.
     state_t     state, state_next;
     logic [8:0] count, count_next;
     logic       close_request;
@@ -350,6 +367,14 @@ module controller (
                     state_next = ACQUIRE;
                     count_next = '0;
                 end else if (count == settle_periods - 9'd1) begin
+                    state_next = CHECK;
+                    count_next = '0;
+                end
+            CHECK:
+                if (activity) begin
+                    state_next = ACQUIRE;
+                    count_next = '0;
+                end else if (count == 9'(CHECK_PERIODS - 1)) begin
                     state_next = OPEN;
                     count_next = '0;
                 end
@@ -385,30 +410,37 @@ module controller (
     // period later. On opening, loop_closed falls first and cp_en half a
     // period later. The pump parks its output while disabled, which must never
     // reach a closed hold gate.
+    logic closed_state;
+
+    assign closed_state = state == ACQUIRE || state == SETTLE || state == CHECK;
+
     always_ff @(posedge ref_clk or negedge ref_rst_n)
         if (!ref_rst_n) begin
-            pd            <= 1'b1;
             close_request <= 1'b0;
             cp_en         <= 1'b0;
             mute          <= 1'b1;
             locked        <= 1'b0;
         end else begin
-            pd            <= state == OFF;
-            close_request <= (state == ACQUIRE || state == SETTLE) && cp_en;
-            cp_en         <= ((state == ACQUIRE || state == SETTLE) && running)
-                             || (state == OPEN && count == '0);
+            close_request <= closed_state && cp_en;
+            cp_en         <= (closed_state && running) || (state == OPEN && count == '0);
             mute          <= state != RECEIVE;
             locked        <= state == OPEN || state == RECEIVE;
         end
 
-    // The hold gate opens on the falling reference edge, half a period after
-    // the detector's pulses. Opened on the rising edge it turned off while the
-    // last pump pulse still flowed.
+    // The hold gate opens and the detector is enabled and disabled on the
+    // falling reference edge, half a period away from the detector's pulses.
+    // Opened on the rising edge, the gate turned off while the last pump pulse
+    // still flowed.
     logic close_held;
 
     always_ff @(negedge ref_clk or negedge ref_rst_n)
-        if (!ref_rst_n) close_held <= 1'b0;
-        else            close_held <= close_request;
+        if (!ref_rst_n) begin
+            close_held <= 1'b0;
+            pfd_en     <= 1'b0;
+        end else begin
+            close_held <= close_request;
+            pfd_en     <= state == ACQUIRE || state == SETTLE;
+        end
 
     assign loop_closed = close_request | close_held;
 

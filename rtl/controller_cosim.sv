@@ -5,11 +5,11 @@
 // The analog side reads and drives the logic through kit inverters, so the
 // prescaler clocks arrive inverted and most outputs leave inverted.
 module controller_cosim (
-    input  logic [9:0] inputs,
-    output logic [9:0] outputs
+    input  logic [9:0]  inputs,
+    output logic [10:0] outputs
 );
 
-    logic div, loop_closed, cp_en, mute, pd;
+    logic div, loop_closed, cp_en, mute, pd, pfd_en;
 
     controller core (
         .clk_i      (~inputs[9]),
@@ -26,11 +26,12 @@ module controller_cosim (
         .cp_en      (cp_en),
         .mute       (mute),
         .pd         (pd),
+        .pfd_en     (pfd_en),
         .locked     (outputs[2]),
         .data       (outputs[1]),
         .data_valid (outputs[0])
     );
 
-    assign outputs[9:3] = {~div, ~loop_closed, loop_closed, ~cp_en, ~mute, ~pd, pd};
+    assign outputs[10:3] = {~div, ~loop_closed, loop_closed, ~cp_en, ~mute, ~pd, pd, ~pfd_en};
 
 endmodule

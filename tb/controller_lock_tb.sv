@@ -12,12 +12,15 @@ module controller_lock_tb;
     localparam int GUARD_PERIODS = 8;
 
     // sampled output bits
-    localparam int PD = 4, LOOP = 3, CP = 2, MUTE = 1, LOCK = 0;
+    localparam int PD = 5, LOOP = 4, CP = 3, MUTE = 2, LOCK = 1, PFD = 0;
+
+    // state register codes
+    localparam logic [2:0] ACQUIRE = 3'd1, SETTLE = 3'd2, CHECK = 3'd5;
 
     logic       clk_i = 1'b0, clk_q = 1'b0, ref_clk = 1'b0;
     logic       up = 1'b0, dn = 1'b0, en = 1'b0, rst_n = 1'b1, bit_tick = 1'b0;
     logic [1:0] settle = 2'd0;
-    wire        div, loop_closed, cp_en, mute, pd, locked, data, data_valid;
+    wire        div, loop_closed, cp_en, mute, pd, pfd_en, locked, data, data_valid;
 
     controller dut (.*);
 
@@ -49,21 +52,44 @@ module controller_lock_tb;
         end
     end
 
-    always @(posedge ref_clk) period++;
+    realtime last_ref = -1.0;
+
+    always @(posedge ref_clk) begin
+        period++;
+        last_ref = $realtime;
+    end
 
     // tri-state phase detector
     // Each input edge sets its flip-flop, and both are cleared reset_pulse
     // after both are set, so an edge that arrives during the reset is lost.
-    // div reaches the detector div_delay late, and both outputs reach the
-    // controller PFD_DELAY late.
+    // pfd_en low holds both cleared. div reaches the detector div_delay late,
+    // and both outputs reach the controller PFD_DELAY late.
     logic div_at_pfd = 1'b0;
     logic up_state = 1'b0, dn_state = 1'b0;
     wire  both = up_state & dn_state;
 
     always @(div) div_at_pfd <= #(div_delay) div;
 
-    always @(posedge ref_clk) if (pd === 1'b0) up_state = 1'b1;
-    always @(posedge div_at_pfd) if (pd === 1'b0) dn_state = 1'b1;
+    // lost divider edge
+    // With drop_armed set, the divider edge of the last period before check
+    // never reaches the detector, as when the co-simulation lost one, so up
+    // stays asserted until pfd_en falls.
+    bit      drop_armed = 1'b0;
+    bit      drop_pending = 1'b0;
+    int      dropped_period = -1;
+    realtime dropped_ref = -1.0;
+    logic [3:0] dropped_retime = 'x;
+
+    always @(posedge ref_clk) if (pfd_en === 1'b1) up_state = 1'b1;
+
+    always @(posedge div_at_pfd)
+        if (drop_pending) begin
+            drop_pending = 1'b0;
+            dropped_period = period;
+            dropped_ref = last_ref;
+            dropped_retime = dut.retime;
+        end else if (pfd_en === 1'b1)
+            dn_state = 1'b1;
 
     always @(posedge both) begin
         #(reset_pulse);
@@ -71,10 +97,18 @@ module controller_lock_tb;
         dn_state = 1'b0;
     end
 
-    always @(posedge pd) begin
+    always @(negedge pfd_en) begin
         up_state = 1'b0;
         dn_state = 1'b0;
     end
+
+    // longest up pulse since the drop was armed
+    realtime up_set = -1.0;
+    realtime up_longest = 0.0;
+
+    always @(posedge up_state) up_set = $realtime;
+    always @(negedge up_state)
+        if (up_set >= 0 && $realtime - up_set > up_longest) up_longest = $realtime - up_set;
 
     // tail_swing delays the end of up in two periods of every four, as supply
     // ripple moves it at the slow corners
@@ -139,15 +173,15 @@ module controller_lock_tb;
     end
 
     // output events by reference period
-    logic [4:0] sampled = 'x;
-    int rise[5];
-    int fall[5];
+    logic [5:0] sampled = 'x;
+    int rise[6];
+    int fall[6];
 
     always @(negedge ref_clk) begin
-        logic [4:0] now;
+        logic [5:0] now;
         #0.05;
-        now = {pd, loop_closed, cp_en, mute, locked};
-        for (int i = 0; i < 5; i++) begin
+        now = {pd, loop_closed, cp_en, mute, locked, pfd_en};
+        for (int i = 0; i < 6; i++) begin
             if (now[i] === 1'b1 && sampled[i] === 1'b0) rise[i] = period;
             if (now[i] === 1'b0 && sampled[i] === 1'b1) fall[i] = period;
         end
@@ -155,7 +189,7 @@ module controller_lock_tb;
     end
 
     // unknown outputs
-    wire [7:0] outputs = {div, loop_closed, cp_en, mute, pd, locked, data, data_valid};
+    wire [8:0] outputs = {div, loop_closed, cp_en, mute, pd, pfd_en, locked, data, data_valid};
     bit monitoring = 1'b0;
 
     always @(negedge ref_clk or posedge clk_i or negedge clk_i)
@@ -172,12 +206,76 @@ module controller_lock_tb;
     int settle_run = 0;
 
     always @(negedge ref_clk)
-        if (dut.state == 3'd2) begin
+        if (dut.state == SETTLE) begin
             if (settle_run == 0) settle_entries++;
             settle_run++;
             if (settle_run > settle_longest) settle_longest = settle_run;
         end else
             settle_run = 0;
+
+    // the drop is armed on the falling edge before the rising edge that ends settle
+    always @(negedge ref_clk)
+        if (drop_armed && dut.state == SETTLE && dut.count == dut.settle_periods - 9'd1) begin
+            drop_armed = 1'b0;
+            drop_pending = 1'b1;
+            up_longest = 0.0;
+        end
+
+    // returns from check to acquire, and the edge and time at which the
+    // first one acted
+    int      check_returns = 0;
+    int      return_period = -1;
+    realtime return_ref = -1.0;
+    logic [2:0] state_before = 3'd0;
+
+    always @(negedge ref_clk) begin
+        if (state_before == CHECK && dut.state == ACQUIRE) begin
+            check_returns++;
+            if (return_period < 0) begin
+                return_period = period;
+                return_ref = last_ref;
+            end
+        end
+        state_before = dut.state;
+    end
+
+    // activity in the prescaler domain and as the state machine reads it,
+    // first time after a lost edge
+    realtime activity_clk_rose = -1.0;
+    realtime activity_rose = -1.0;
+
+    always @(posedge dut.activity_clk)
+        if (dropped_ref >= 0 && activity_clk_rose < 0) activity_clk_rose = $realtime;
+
+    always @(posedge dut.activity)
+        if (dropped_ref >= 0 && activity_rose < 0) activity_rose = $realtime;
+
+    // pfd_en may change only on a falling reference edge, and must be low
+    // whenever lock is declared
+    realtime last_ref_fall = -1.0;
+    int      pfd_en_edges = 0;
+    int      pfd_en_off_edge = 0;
+    int      pfd_en_locked = 0;
+    int      locked_samples = 0;
+    int      pfd_en_after_return = -1;
+
+    always @(negedge ref_clk) last_ref_fall = $realtime;
+
+    always @(pfd_en)
+        if (monitoring && !$isunknown(pfd_en)) begin
+            pfd_en_edges++;
+            if ($realtime != last_ref_fall || ref_clk !== 1'b0) pfd_en_off_edge++;
+            if (pfd_en === 1'b1 && return_ref >= 0 && pfd_en_after_return < 0)
+                pfd_en_after_return = int'(($realtime - return_ref) * 1.0e3);
+        end
+
+    always @(negedge ref_clk) begin
+        #0.05;
+        if (locked === 1'b1) begin
+            locked_samples++;
+            if (pfd_en !== 1'b0) pfd_en_locked++;
+        end
+    end
 
     task automatic next_period;
         @(negedge ref_clk);
@@ -196,10 +294,7 @@ module controller_lock_tb;
     always @(posedge dn) dn_rose = $realtime;
 
     // first divider edge against the reference edge before it
-    realtime last_ref = -1.0;
     realtime div_lag = -1.0;
-
-    always @(posedge ref_clk) last_ref = $realtime;
 
     always @(posedge div)
         if (div_lag < 0 && last_ref >= 0) div_lag = $realtime - last_ref;
@@ -291,10 +386,14 @@ module controller_lock_tb;
                  settle_entries, settle_longest, result);
         if (expect_lock) $display("case %s: reference ahead at lock %+0.3f ns", name, ahead);
 
+        // pd follows en at once, the other outputs once the state machine is off
         next_period();
         en = 1'b0;
-        for (int i = 0; i < 8 && pd !== 1'b1; i++) next_period();
-        if (pd !== 1'b1) fail($sformatf("%s: pd not high after en fell", name));
+        #0.001;
+        if (pd !== 1'b1) fail($sformatf("%s: pd not high 1 ps after en fell", name));
+        for (int i = 0; i < 8 && {loop_closed, cp_en, mute, locked, pfd_en} !== 5'b00100; i++) next_period();
+        if ({loop_closed, cp_en, mute, locked, pfd_en} !== 5'b00100)
+            fail($sformatf("%s: not off 8 periods after en fell", name));
         next_period();
     endtask
 
@@ -307,6 +406,56 @@ module controller_lock_tb;
         if (beat < 0) beat = -beat;
         return beat + 2 * window > 4 * window ? beat + 2 * window : 4 * window;
     endfunction
+
+    // a divider edge lost in the last period with the detector enabled
+    // The long up pulse must return check to acquire with the loop closed
+    // and locked low, and lock must be declared later once the phase is
+    // quiet. The edge at which the state machine acted, counted from the
+    // reference edge of the lost period, is the latency that check must
+    // cover.
+    int latency_longest = 0;
+
+    task automatic lost_edge_case(input string name, input realtime lead);
+        int latency;
+        realtime activity_clk_ns, activity_ns;
+
+        dropped_period = -1;
+        dropped_ref = -1.0;
+        check_returns = 0;
+        return_period = -1;
+        return_ref = -1.0;
+        activity_clk_rose = -1.0;
+        activity_rose = -1.0;
+        pfd_en_after_return = -1;
+        drop_pending = 1'b0;
+        drop_armed = 1'b1;
+
+        run_case(name, 0, 0.0, 0.0, 500.0, lead, 0.3, 0.2, 1'b1, 600);
+
+        latency = return_period - dropped_period;
+        activity_clk_ns = activity_clk_rose - dropped_ref;
+        activity_ns = activity_rose - dropped_ref;
+        $display("case %s: lead_ns=%0.3f retime=%b up_ns=%0.3f activity_clk_ns=%0.3f activity_ns=%0.3f acted_edge=%0d returns=%0d pfd_en_back_ps=%0d",
+                 name, lead, dropped_retime, up_longest, activity_clk_ns, activity_ns, latency, check_returns,
+                 pfd_en_after_return);
+        if (dropped_period < 0 || drop_armed || drop_pending)
+            fail($sformatf("%s: no divider edge was dropped", name));
+        else begin
+            if (check_returns != 1)
+                fail($sformatf("%s: %0d returns from check to acquire", name, check_returns));
+            if (return_period < 0 || activity_rose < 0 || activity_clk_rose < 0)
+                fail($sformatf("%s: activity never reached the state machine", name));
+            if (latency > latency_longest) latency_longest = latency;
+            if (up_longest < T_REF / 2.0 - 0.01 || up_longest > T_REF / 2.0 + 0.01)
+                fail($sformatf("%s: up held %0.3f ns, not until the falling edge", name, up_longest));
+            if (pfd_en_after_return != int'(T_REF / 2.0 * 1.0e3))
+                fail($sformatf("%s: pfd_en back %0d ps after the edge that left check", name,
+                               pfd_en_after_return));
+            if (fall[LOOP] <= return_period)
+                fail($sformatf("%s: the loop opened in period %0d, before the return in %0d", name,
+                               fall[LOOP], return_period));
+        end
+    endtask
 
     initial begin
         #0.5 rst_n = 1'b0;
@@ -337,6 +486,24 @@ module controller_lock_tb;
 
         // a quarter of the resolvable error is below resolution, and lock is declared
         run_case("below_slow", 0, -0.25, 0.0, 0.0, 0.1, 0.3, 0.2, 1'b1, held_periods(0, 0.25));
+
+        // a lost divider edge at clk_i phases across a whole cycle
+        for (int i = 0; i < 8; i++)
+            lost_edge_case($sformatf("lost_edge_%0d", i), (real'(i) + 0.5) * 16.0e3 / F_VCO_MHZ / 8.0);
+        $display("activity latency = %0d", latency_longest);
+        $display("check periods = %0d", dut.CHECK_PERIODS);
+        if (dut.CHECK_PERIODS < latency_longest + 1)
+            fail($sformatf("check lasts %0d periods against a latency of %0d", dut.CHECK_PERIODS, latency_longest));
+
+        // pfd_en
+        $display("pfd_en edges = %0d", pfd_en_edges);
+        $display("pfd_en edges off a falling reference edge = %0d", pfd_en_off_edge);
+        $display("locked samples = %0d", locked_samples);
+        $display("pfd_en high with locked = %0d", pfd_en_locked);
+        if (pfd_en_edges < 40 || locked_samples < 100)
+            fail("too few pfd_en edges or locked samples checked");
+        if (pfd_en_off_edge != 0) fail("pfd_en changed away from a falling reference edge");
+        if (pfd_en_locked != 0) fail("pfd_en high in open or receive");
 
         $display("unknown_outputs = %0d", unknown_outputs);
         $display("failures = %0d", failures + unknown_outputs);

@@ -12,18 +12,19 @@ module controller_start_tb;
     localparam realtime SHORT_PULSE = 0.2;
 
     // sampled output bits
-    localparam int PD = 4, LOOP = 3, CP = 2, MUTE = 1, LOCK = 0;
+    localparam int PD = 5, LOOP = 4, CP = 3, MUTE = 2, LOCK = 1, PFD = 0;
 
     // The phase of a period is known once its divider window ends and the
     // pulse back to zero is a second phase change, so settle begins 21
     // periods after a long pulse. Settle is not visible at the outputs, so
-    // the settle count is checked from that pulse to the opening.
+    // the settle count is checked from that pulse to the fall of pfd_en.
     localparam int SETTLE_AFTER_PULSE = 21;
+    localparam int CHECK_PERIODS = 5;
 
     logic       clk_i = 1'b0, clk_q = 1'b0, ref_clk = 1'b0;
     logic       up = 1'b0, dn = 1'b0, en = 1'b0, rst_n = 1'b1, bit_tick = 1'b0;
     logic [1:0] settle = 2'd0;
-    wire        div, loop_closed, cp_en, mute, pd, locked, data, data_valid;
+    wire        div, loop_closed, cp_en, mute, pd, pfd_en, locked, data, data_valid;
 
     controller dut (.*);
 
@@ -72,7 +73,8 @@ module controller_start_tb;
     // alternate between up and dn, starting with next_up. The short pair is
     // the PFD's reset pulse in lock, which ends before the next clk_i edge.
     // Periods are counted in the same block, so that last_long names its own
-    // edge.
+    // edge. The pulses come whenever pd is low, whatever pfd_en, so that
+    // open and receive are shown to ignore them.
     int long_pulses = 0;
     int last_long = 0;
     bit next_up = 1'b1;
@@ -101,15 +103,17 @@ module controller_start_tb;
     // output events by reference period
     // Sampled just after the falling edge, so that a change is charged to the
     // period whose rising edge, or the falling edge that follows it, made it.
-    logic [4:0] sampled = 'x;
-    int rise[5];
-    int fall[5];
+    // en is logged beside them as bit EN.
+    localparam int EN = 6;
+    logic [6:0] sampled = 'x;
+    int rise[7];
+    int fall[7];
 
     always @(negedge ref_clk) begin
-        logic [4:0] now;
+        logic [6:0] now;
         #0.05;
-        now = {pd, loop_closed, cp_en, mute, locked};
-        for (int i = 0; i < 5; i++) begin
+        now = {en, pd, loop_closed, cp_en, mute, locked, pfd_en};
+        for (int i = 0; i < 7; i++) begin
             if (now[i] === 1'b1 && sampled[i] === 1'b0) rise[i] = period;
             if (now[i] === 1'b0 && sampled[i] === 1'b1) fall[i] = period;
         end
@@ -117,7 +121,7 @@ module controller_start_tb;
     end
 
     // unknown outputs
-    wire [7:0] outputs = {div, loop_closed, cp_en, mute, pd, locked, data, data_valid};
+    wire [8:0] outputs = {div, loop_closed, cp_en, mute, pd, pfd_en, locked, data, data_valid};
 
     always @(negedge ref_clk or posedge clk_i or negedge clk_i)
         if (monitoring && $isunknown(outputs)) begin
@@ -170,14 +174,31 @@ module controller_start_tb;
             end else if ($realtime - last_ref > div_lag + 0.002 || $realtime - last_ref < div_lag - 0.002)
                 div_off_phase++;
 
-    task automatic expect_outputs(input string when, input logic [4:0] want);
-        logic [4:0] now;
-        now = {pd, loop_closed, cp_en, mute, locked};
+    // pd against en
+    // pd must change at the very time of the en edge, not through the
+    // reference domain
+    realtime en_changed = -1.0, pd_changed = -1.0;
+
+    always @(en) en_changed = $realtime;
+    always @(pd) pd_changed = $realtime;
+
+    task automatic set_en(input logic value);
+        int ps;
+        en = value;
+        #0.001;
+        ps = int'((pd_changed - en_changed) * 1.0e3);
+        check(value ? "ps from en rising to pd low" : "ps from en falling to pd high", ps, 0);
+        check(value ? "pd 1 ps after en rose" : "pd 1 ps after en fell", pd, !value);
+    endtask
+
+    task automatic expect_outputs(input string when, input logic [5:0] want);
+        logic [5:0] now;
+        now = {pd, loop_closed, cp_en, mute, locked, pfd_en};
         if (now !== want) begin
             failures++;
-            $display("FAIL %s: pd loop_closed cp_en mute locked = %b, expected %b", when, now, want);
+            $display("FAIL %s: pd loop_closed cp_en mute locked pfd_en = %b, expected %b", when, now, want);
         end else
-            $display("ok   %s: pd loop_closed cp_en mute locked = %b", when, now);
+            $display("ok   %s: pd loop_closed cp_en mute locked pfd_en = %b", when, now);
     endtask
 
     // the output log is read just after the falling edge that updates it
@@ -192,7 +213,7 @@ module controller_start_tb;
 
     // one enable from off to receive and back
     task automatic run_sequence(input logic [1:0] code, input bit relapse);
-        int start, settle_periods, loop_falls, stray;
+        int settle_periods, loop_falls, stray;
 
         settle_periods = 32 << code;
         settle = code;
@@ -205,17 +226,19 @@ module controller_start_tb;
 
         // off to acquire
         next_period();
-        en = 1'b1;
-        start = period;
-        for (int i = 0; i < 8 && pd !== 1'b0; i++) next_period();
-        check("periods from en to pd low", fall[PD] - start, 4);
+        set_en(1'b1);
+        next_period();
+        check("periods from en to pd low", fall[PD] - rise[EN], 0);
         check("prescaler edges while pd was high", clk_edges_in_off, 0);
-        expect_outputs("acquire, pump off until the divider runs", 5'b00010);
+        expect_outputs("off, en not yet synchronised", 6'b000100);
+        for (int i = 0; i < 8 && pfd_en !== 1'b1; i++) next_period();
+        check("periods from en to pfd_en high", rise[PFD] - rise[EN], 2);
+        expect_outputs("acquire, pump off until the divider runs", 6'b000101);
         for (int i = 0; i < 20 && loop_closed !== 1'b1; i++) next_period();
         check("loop_closed rises after cp_en by", rise[LOOP] - rise[CP], 1);
         check("first divider edge lags the reference by under a quarter cycle",
               div_lag >= 0 && div_lag < CLK_QUARTER, 1);
-        expect_outputs("acquire", 5'b01110);
+        expect_outputs("acquire", 6'b011101);
 
         // acquire with long pulses, a gap, and one stray pulse
         wait (clk_i === 1'b1);
@@ -223,17 +246,17 @@ module controller_start_tb;
         long_pulses = 20;
         wait (long_pulses == 0);
         wait_periods(10);
-        expect_outputs("acquire after a 10-period gap", 5'b01110);
+        expect_outputs("acquire after a 10-period gap", 6'b011101);
         next_up = 1'b0;
         long_pulses = 1;
         wait (long_pulses == 0);
         stray = last_long;
         wait_periods(18);
-        expect_outputs("acquire 18 periods after the stray pulse", 5'b01110);
+        expect_outputs("acquire 18 periods after the stray pulse", 6'b011101);
 
         // settle, which looks like acquire from outside until lock is declared
         wait_periods(SETTLE_AFTER_PULSE + 10 - 18);
-        expect_outputs("settle", 5'b01110);
+        expect_outputs("settle", 6'b011101);
 
         // a pulse in settle restarts both counts
         if (relapse) begin
@@ -241,39 +264,47 @@ module controller_start_tb;
             long_pulses = 1;
             wait (long_pulses == 0);
             stray = last_long;
-            for (int i = 0; i < settle_periods + 40 && loop_closed !== 1'b0; i++) next_period();
-            check("periods from a pulse in settle to open", fall[LOOP] - stray,
-                  SETTLE_AFTER_PULSE + 1 + settle_periods);
+            for (int i = 0; i < settle_periods + 40 && pfd_en !== 1'b0; i++) next_period();
+            check("periods from a pulse in settle to check", fall[PFD] - stray,
+                  SETTLE_AFTER_PULSE + settle_periods);
         end
 
+        // check, with the detector off and the loop still closed
+        for (int i = 0; i < 300 && pfd_en !== 1'b0; i++) next_period();
+        check("settle periods", fall[PFD] - stray - SETTLE_AFTER_PULSE, settle_periods);
+        expect_outputs("check", 6'b011100);
+        wait_periods(CHECK_PERIODS - 1);
+        expect_outputs("check, last period", 6'b011100);
+
         // open, with lock declared
-        for (int i = 0; i < 300 && loop_closed !== 1'b0; i++) next_period();
+        for (int i = 0; i < 20 && loop_closed !== 1'b0; i++) next_period();
         loop_falls = fall[LOOP];
-        check("settle periods", loop_falls - stray - SETTLE_AFTER_PULSE - 1, settle_periods);
+        check("periods from pfd_en low to the hold opening", loop_falls - fall[PFD], CHECK_PERIODS + 1);
         check("locked rises as the loop opens, periods apart", rise[LOCK] - loop_falls, 0);
-        expect_outputs("open", 5'b00111);
+        expect_outputs("open", 6'b001110);
         next_period();
         check("cp_en falls after loop_closed by", fall[CP] - loop_falls, 1);
-        expect_outputs("open, pump off", 5'b00011);
+        expect_outputs("open, pump off", 6'b000110);
 
         // receive, where pulses of any length must not close the loop
         for (int i = 0; i < 12 && mute !== 1'b0; i++) next_period();
         check("guard periods before unmute", fall[MUTE] - loop_falls, 8);
-        expect_outputs("receive", 5'b00001);
+        expect_outputs("receive", 6'b000010);
         long_pulses = 12;
         wait (long_pulses == 0);
         wait_periods(30);
-        expect_outputs("receive after long pulses", 5'b00001);
+        expect_outputs("receive after long pulses", 6'b000010);
         check("data", data, 0);
         check("data_valid", data_valid, 0);
 
         // back to off
         next_period();
-        en = 1'b0;
-        start = period;
-        for (int i = 0; i < 8 && pd !== 1'b1; i++) next_period();
-        check("periods from en low to pd high", rise[PD] - start, 4);
-        expect_outputs("off", 5'b10010);
+        set_en(1'b0);
+        next_period();
+        check("periods from en low to pd high", rise[PD] - fall[EN], 0);
+        for (int i = 0; i < 8 && mute !== 1'b1; i++) next_period();
+        check("periods from en low to off", rise[MUTE] - fall[EN], 3);
+        expect_outputs("off", 6'b100100);
         wait_periods(4);
         check("div in off", div, 0);
     endtask
@@ -294,7 +325,7 @@ module controller_start_tb;
             fall[i] = -1000;
         end
         next_period();
-        en = 1'b1;
+        set_en(1'b1);
         for (int i = 0; i < 30 && loop_closed !== 1'b1; i++) next_period();
         check($sformatf("loop closed, clk_i %0.3f ns after the reference", offset), loop_closed, 1);
         check("loop_closed rises after cp_en by", rise[LOOP] - rise[CP], 1);
@@ -306,10 +337,9 @@ module controller_start_tb;
         check("first divider edge lags the reference by under a quarter cycle",
               div_lag >= 0 && div_lag < CLK_QUARTER, 1);
         next_period();
-        en = 1'b0;
-        for (int i = 0; i < 8 && pd !== 1'b1; i++) next_period();
-        wait_periods(2);
-        expect_outputs("off after an offset start", 5'b10010);
+        set_en(1'b0);
+        wait_periods(6);
+        expect_outputs("off after an offset start", 6'b100100);
         clk_offset = CLK_OFFSET;
     endtask
 
@@ -323,14 +353,14 @@ module controller_start_tb;
             unknown_outputs++;
             $display("FAIL unknown output %b in reset", outputs);
         end
-        expect_outputs("reset, no clock edge yet", 5'b10010);
+        expect_outputs("reset, no clock edge yet", 6'b100100);
         check("div after reset", div, 0);
         check("data after reset", data, 0);
         check("data_valid after reset", data_valid, 0);
         wait_periods(3);
         rst_n = 1'b1;
         wait_periods(3);
-        expect_outputs("off", 5'b10010);
+        expect_outputs("off", 6'b100100);
 
         run_sequence(2'd0, 1'b1);
         run_sequence(2'd1, 1'b0);
@@ -345,17 +375,19 @@ module controller_start_tb;
         wait_periods(4);
         #1 rst_n = 1'b0;
         #1;
-        expect_outputs("reset in acquire, before any clock edge", 5'b10010);
+        expect_outputs("reset in acquire, before any clock edge", 6'b100100);
         check("div at reset", div, 0);
         wait_periods(2);
         rst_n = 1'b1;
+        #0.001;
+        check("ps from reset release to pd low", int'((pd_changed - $realtime + 0.001) * 1.0e3), 0);
         start = period;
-        for (int i = 0; i < 10 && pd !== 1'b0; i++) next_period();
-        check("periods from reset release to pd low", fall[PD] - start, 6);
-        en = 1'b0;
-        for (int i = 0; i < 8 && pd !== 1'b1; i++) next_period();
-        wait_periods(2);
-        expect_outputs("off again", 5'b10010);
+        for (int i = 0; i < 10 && pfd_en !== 1'b1; i++) next_period();
+        check("periods from reset release to pfd_en high", rise[PFD] - start, 5);
+        expect_outputs("acquire after reset", 6'b000101);
+        set_en(1'b0);
+        wait_periods(6);
+        expect_outputs("off again", 6'b100100);
         run_sequence(2'd0, 1'b0);
 
         for (int i = 0; i < OFFSET_STARTS; i++)

@@ -8,6 +8,8 @@ SETTLE_PERIODS = [32, 64, 128, 256]
 QUIET_PERIODS = 16
 # two 22.5 degree steps of the divided phase over the quiet and settle periods
 RESOLVABLE_MHZ = [2 * 5200 / 16 / (QUIET_PERIODS + periods) for periods in SETTLE_PERIODS]
+CHECK_PERIODS = 5
+T_REF_NS = 1e3 / 81.25
 CASE = re.compile(
     r"^case (\w+): code=(\d) d_mhz=([+-]\d+\.\d{4}) ratio=([+-]\d+\.\d{2}) pull_mhz=(\d+) "
     r"reset_ns=(\d\.\d{2}) closed_periods=(\d+) locked_periods=(\d+) open_periods=(\d+) "
@@ -74,13 +76,14 @@ def test_held_off_frequency(log, code, sign):
     assert case["longest"] < SETTLE_PERIODS[code]
 
 
-@pytest.mark.parametrize("name", ["on_aligned", "on_ref_ahead", "on_ref_behind", "on_slow_path", "on_tail_dither"])
+@pytest.mark.parametrize("name", ["on_aligned", "on_ref_ahead", "on_ref_behind", "on_slow_path", "on_tail_dither",
+                                  *(f"lost_edge_{index}" for index in range(8))])
 def test_locks_on_frequency(log, name):
     ((code, case),) = [(code, case) for (found, code), case in cases(log).items() if found == name]
     assert case["result"] == "locked"
     assert case["ratio"] == 0
     assert case["locked"] == 0
-    assert case["closed"] >= QUIET_PERIODS + SETTLE_PERIODS[code]
+    assert case["closed"] >= QUIET_PERIODS + SETTLE_PERIODS[code] + CHECK_PERIODS
     assert case["longest"] == SETTLE_PERIODS[code]
     ahead = re.findall(rf"^case {name}: reference ahead at lock ([+-]\d+\.\d{{3}}) ns$", log, re.MULTILINE)
     assert len(ahead) == 1
@@ -99,3 +102,45 @@ def test_first_divider_edge_within_a_quarter(log):
     assert len(lags) == len(cases(log))
     for lag in map(float, lags):
         assert 0 <= lag < 16e3 / 5200 / 4
+
+
+LOST_EDGE = re.compile(
+    r"^case (lost_edge_\d): lead_ns=(\d\.\d{3}) retime=([01]{4}) up_ns=(\d+\.\d{3}) "
+    r"activity_clk_ns=(\d+\.\d{3}) activity_ns=(\d+\.\d{3}) acted_edge=(\d+) returns=(\d+) "
+    r"pfd_en_back_ps=(-?\d+)$", re.MULTILINE)
+
+
+def lost_edges(log):
+    found = LOST_EDGE.findall(log)
+    lines = [line for line in log.splitlines() if line.startswith("case lost_edge_") and "lead_ns=" in line]
+    assert len(lines) == len(found), "a lost edge line is garbled"
+    return found
+
+
+def test_lost_edge_returns_to_acquire(log):
+    found = lost_edges(log)
+    assert len(found) == 8
+    # clk_i phases across a whole cycle, which reach every retimed divider copy
+    assert {retime for _, _, retime, *_ in found} == {"1000", "0100", "0010", "0001"}
+    for _, _, _, up_ns, clk_ns, activity_ns, acted, returns, back_ps in found:
+        # up is held from the reference edge until pfd_en falls half a period later
+        assert float(up_ns) == pytest.approx(T_REF_NS / 2, abs=0.01)
+        assert T_REF_NS < float(clk_ns) < 2 * T_REF_NS
+        assert float(activity_ns) == pytest.approx(3 * T_REF_NS, abs=0.01)
+        assert int(acted) == 4
+        assert int(returns) == 1
+        assert int(back_ps) == round(T_REF_NS / 2 * 1e3)
+
+
+def test_check_covers_the_activity_latency(log):
+    latency = figure(log, "activity latency")
+    assert latency == max(int(acted) for *_, acted, _, _ in lost_edges(log))
+    assert latency == 4
+    assert figure(log, "check periods") == latency + 1 == CHECK_PERIODS
+
+
+def test_pfd_en_on_falling_edges_and_off_when_locked(log):
+    assert figure(log, "pfd_en edges") >= 40
+    assert figure(log, "pfd_en edges off a falling reference edge") == 0
+    assert figure(log, "locked samples") >= 100
+    assert figure(log, "pfd_en high with locked") == 0

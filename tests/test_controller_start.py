@@ -29,16 +29,38 @@ def test_settle_count_reached(log, periods):
     assert f"ok   settle periods: {periods}" in log
 
 
+def test_pd_follows_en(log):
+    for line in ("ok   ps from en rising to pd low: 0",
+                 "ok   ps from en falling to pd high: 0",
+                 "ok   periods from en to pd low: 0",
+                 "ok   periods from en low to pd high: 0",
+                 "ok   ps from reset release to pd low: 0"):
+        assert line in log
+    # the state machine still leaves off on the synchronised en
+    assert "ok   periods from en to pfd_en high: 2" in log
+    assert "ok   periods from en low to off: 3" in log
+
+
+def test_reset_with_clocks_stopped(log):
+    assert "ok   reset, no clock edge yet: pd loop_closed cp_en mute locked pfd_en = 100100" in log
+    assert "ok   div after reset: 0" in log
+    assert "ok   prescaler edges while pd was high: 0" in log
+
+
 def test_sequence_checked(log):
-    for line in ("ok   periods from en to pd low: 4",
-                 "ok   prescaler edges while pd was high: 0",
+    for line in ("ok   prescaler edges while pd was high: 0",
                  "ok   cp_en falls after loop_closed by: 1",
                  "ok   loop_closed rises after cp_en by: 1",
                  "ok   first divider edge lags the reference by under a quarter cycle: 1",
                  "ok   divider edges off the start phase: 0",
                  "ok   guard periods before unmute: 8",
-                 "ok   periods from a pulse in settle to open: 54",
+                 "ok   periods from a pulse in settle to check: 53",
+                 "ok   check: pd loop_closed cp_en mute locked pfd_en = 011100",
+                 "ok   check, last period: pd loop_closed cp_en mute locked pfd_en = 011100",
+                 "ok   periods from pfd_en low to the hold opening: 6",
                  "ok   locked rises as the loop opens, periods apart: 0",
+                 "ok   open: pd loop_closed cp_en mute locked pfd_en = 001110",
+                 "ok   receive: pd loop_closed cp_en mute locked pfd_en = 000010",
                  "ok   receive after long pulses"):
         assert line in log
     assert figure(log, "div_periods") >= 100

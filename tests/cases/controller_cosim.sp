@@ -2,13 +2,15 @@ controller co-simulated with d_cosim, through kit inverters as in the top netlis
 
 * logic boundary, as the top netlist will hold it
 .subckt controller_logic clk_i_b clk_q_b ref up dn en rst_n bit_tick settle1 settle0
-+ div_b loop_closed_b loop_closed cp_en_b mute_b pd_b pd locked data data_valid vdd
++ div_b loop_closed_b loop_closed cp_en_b mute_b pd_b pd pfd_en_b locked data data_valid vdd
 abridge_in [clk_i_b clk_q_b ref up dn en rst_n bit_tick settle1 settle0]
 + [d_clk_i_b d_clk_q_b d_ref d_up d_dn d_en d_rst_n d_bit_tick d_settle1 d_settle0] to_logic
 actl [d_clk_i_b d_clk_q_b d_ref d_up d_dn d_en d_rst_n d_bit_tick d_settle1 d_settle0]
-+ [d_div_b d_loop_closed_b d_loop_closed d_cp_en_b d_mute_b d_pd_b d_pd d_locked d_data d_data_valid] ctl
-abridge_out [d_div_b d_loop_closed_b d_loop_closed d_cp_en_b d_mute_b d_pd_b d_pd d_locked d_data d_data_valid]
-+ [div_b loop_closed_b loop_closed cp_en_b mute_b pd_b pd locked data data_valid] to_analog
++ [d_div_b d_loop_closed_b d_loop_closed d_cp_en_b d_mute_b d_pd_b d_pd d_pfd_en_b d_locked d_data d_data_valid]
++ ctl
+abridge_out [d_div_b d_loop_closed_b d_loop_closed d_cp_en_b d_mute_b d_pd_b d_pd d_pfd_en_b d_locked d_data
++ d_data_valid]
++ [div_b loop_closed_b loop_closed cp_en_b mute_b pd_b pd pfd_en_b locked data data_valid] to_analog
 * one threshold, at mid-supply, so that an edge never passes through x
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f
@@ -40,7 +42,7 @@ xbrst rst_n rst_pin vdd 0 sg13g2_buf_1
 xblow low 0 vdd 0 sg13g2_buf_1
 
 xctl clk_i_b clk_q_b ref low low en rst_n low low low
-+ a_div_b a_loop_closed_b a_loop_closed a_cp_en_b a_mute_b a_pd_b a_pd a_locked a_data a_data_valid vdd
++ a_div_b a_loop_closed_b a_loop_closed a_cp_en_b a_mute_b a_pd_b a_pd a_pfd_en_b a_locked a_data a_data_valid vdd
 + controller_logic
 
 * output cells with their loads; the inverted outputs come back to their own sense
@@ -51,6 +53,7 @@ xbcp cp_en a_cp_en_b vdd 0 sg13g2_inv_1
 xbmute mute a_mute_b vdd 0 sg13g2_inv_4
 xbpd pd a_pd_b vdd 0 sg13g2_inv_1
 xben_out en_core a_pd vdd 0 sg13g2_inv_4
+xbpfd_en pfd_en a_pfd_en_b vdd 0 sg13g2_inv_1
 xblocked locked a_locked vdd 0 sg13g2_buf_1
 xbdata data a_data vdd 0 sg13g2_buf_1
 xbvalid data_valid a_data_valid vdd 0 sg13g2_buf_1
@@ -61,15 +64,16 @@ ccp cp_en 0 5f
 cmute mute 0 5f
 cpd pd 0 5f
 cen_core en_core 0 20f
+cpfd_en pfd_en 0 5f
 clocked locked 0 5f
 cdata data 0 5f
 cvalid data_valid 0 5f
 
-.save v(en) v(div) v(loop_closed) v(cp_en) v(mute) v(pd) v(locked) v(data) v(data_valid)
+.save v(en) v(div) v(loop_closed) v(cp_en) v(mute) v(pd) v(pfd_en) v(locked) v(data) v(data_valid)
 .control
 tran 1n 800n
 set wr_singlescale
 set wr_vecnames
-wrdata controller_cosim.data v(en) v(div) v(loop_closed) v(cp_en) v(mute) v(pd) v(locked) v(data) v(data_valid)
+wrdata controller_cosim.data v(en) v(div) v(loop_closed) v(cp_en) v(mute) v(pd) v(pfd_en) v(locked) v(data) v(data_valid)
 .endc
 .end
