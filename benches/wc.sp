@@ -1,11 +1,12 @@
-wc: whole circuit, preset near lock, locked and opened by the controller, four fsk symbols under supply ripple
-* the runner sets band, vctrl_preset and t_sym0 from the corner's own free-running search
+wc: whole circuit, preset off lock, locked and opened by the controller, four fsk symbols under supply ripple
+* the runner sets band, vctrl_preset, the settle code and t_sym0; the preset puts the free-running
+* vco several MHz away from 64 times the reference, so that the loop must pull it in
 .include cells/hallock_rx.spice
 .include models/match.spice
 .include models/coil.spice
 
-.param band0=0 band1=1 vctrl_preset=0.55
-.param fc=5.2e9 fdev=1e6 tsym=250n t_sym0=1000n t_store=600n
+.param band0=0 band1=1 vctrl_preset=0.55 settle_low=0 settle_high=0
+.param fc=5.2e9 fdev=1e6 tsym=250n t_sym0=1000n
 .param vs=5.03m tstep=10p
 .param tstop={t_sym0 + 4 * tsym + 2n}
 * trapezoidal with a 10 ps ceiling that most steps reach: the loop locks the VCO at the run's
@@ -22,8 +23,8 @@ vrst rst_src 0 pwl(0 0 2n 0 2.1n {vdd})
 ren en_src en 50
 rrst rst_src rst_n 50
 vtick tick 0 0
-vs0 settle0 0 0
-vs1 settle1 0 0
+vs0 settle0 0 {settle_low * vdd}
+vs1 settle1 0 {settle_high * vdd}
 vb0 band0 0 {band0 * vdd}
 vb1 band1 0 {band1 * vdd}
 
@@ -46,16 +47,16 @@ x1 in_p in_n tank_p tank_n ref en rst_n tick settle0 settle1 band0 band1 ib lock
 xcoil tank_p tank_n coil
 * start-up noise across the tank: a seeded pwl that the runner appends (hallock.noise)
 
-* loop filter preset, both capacitors at one voltage
+* loop filter preset off lock, both capacitors at one voltage
 .ic v(x1.vctrl)={vctrl_preset} v(x1.xhold.c1_top)={vctrl_preset}
 
-.tran {tstep} {tstop} {t_store} {tstep}
-.save v(tank_p) v(tank_n) v(x1.mute_a) v(x1.close_a) v(x1.cp_en_a) v(x1.pd_a) v(x1.vctrl) v(locked) v(vdd) i(vdd)
+.tran {tstep} {tstop} 0 {tstep}
+.save v(tank_p) v(tank_n) v(x1.mute_a) v(x1.close_a) v(x1.cp_en_a) v(x1.pd_a) v(x1.vctrl) v(x1.xhold.c1_top) v(locked) v(vdd) i(vdd)
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata wc.dat v(tank_p) v(tank_n) v(x1.mute_a) v(x1.close_a) v(x1.cp_en_a) v(x1.vctrl) v(locked) v(vdd) i(vdd)
+wrdata wc.dat v(tank_p) v(tank_n) v(x1.mute_a) v(x1.close_a) v(x1.cp_en_a) v(x1.vctrl) v(x1.xhold.c1_top) v(locked) v(vdd) i(vdd)
 rusage all
 .endc
 .end
