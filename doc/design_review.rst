@@ -175,8 +175,8 @@ The lean circuit was read as a whole, with an operating point and ac run at slow
    * - 20
      - The whole-circuit bench preset the loop filter within 1 MHz of lock, so the row would pass with a dead pump, and nothing held the frequency error at the opening.
      - The specification's "the controller locks and opens it" was not shown.
-     - OPEN_ERROR_FIX
-     - OPEN_ERROR_COVER
+     - The search deck presets the filter so that the free-running VCO sits about 4 MHz above 5.2 GHz at tt and slow_cold and below at slow_hot and fast_cold, and the loop pulls it in by 1.8 to 5.2 MHz. The bench prints the pull-in and the opening error, the settled free-running frequency over one ripple period after the pump's disable. At the bench's reltol the varactors' charge error holds vctrl 1.3 to 2.7 mV below C1 once the detector stops, which the figure takes out with the VCO gain (``doc/failures/wc_opening_error.md``). Settle code 1 (64 periods) lets C1 catch up with the locking vctrl, where code 0 left 2.1 MHz at tt.
+     - open_error, a row of the project's own configuration, at most 1 MHz either way at every corner (wc), with whole_typical and whole_corners from the same runs.
    * - 21
      - The start-up row was timed from pd, which fell 3 to 4 reference periods after en, so from the en pin the core reached 90% in 54 to 76 ns.
      - Misses startup_time as the user reads it.
