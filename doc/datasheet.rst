@@ -68,8 +68,12 @@ Operation
      - the divided phase within one step of zero and unmoved for 16 reference periods with the loop closed
      - as acquire
      - closed
-   * - open
+   * - check
      - settle count reached
+     - detector disabled on the falling reference edge, pump enabled and idle, for 5 periods; any phase activity returns to acquire
+     - closed
+   * - open
+     - check ended without activity
      - hold gate opens first, on the falling reference edge, pump disabled and parked half a period later, LNA muted for 8 periods
      - open
    * - receive
@@ -77,7 +81,7 @@ Operation
      - LNA unmuted
      - open
 
-The state machine runs on ``ref``, which is present in every state. The divide-by-4 and the phase sampler run on the prescaler's ``clk_i`` and ``clk_q``, held in reset while ``pd`` is high, with two-flop synchronisers between the domains. UP and DN are sampled on both edges of both clocks, 22.5 degrees of the divided period apart, and a divided phase that spreads by more than one step in settle returns the controller to acquire. The settle code therefore bounds the frequency error at which lock can be declared:
+``pd`` follows ``en`` and ``rst_n`` with no register, so the core's start-up counts from the ``en`` pin, while the state machine leaves off on the synchronised ``en`` two to three periods later. The state machine runs on ``ref``, which is present in every state. The divide-by-4 and the phase sampler run on the prescaler's ``clk_i`` and ``clk_q``, held in reset while ``pd`` is high, with two-flop synchronisers between the domains. UP and DN are sampled on both edges of both clocks, 22.5 degrees of the divided period apart, and a divided phase that spreads by more than one step in settle returns the controller to acquire. The settle code therefore bounds the frequency error at which lock can be declared:
 
 .. list-table::
    :header-rows: 1
@@ -152,6 +156,37 @@ The lock-and-roll receiver was built in a bulk CMOS process with more supply hea
 Results
 -------
 
-The figures are those of the clean-clone CI run named in the README's results table, on the schematic with estimated wire loads. In the whole-circuit run the controller opened the loop at 791 ns at tt, slow_hot and slow_cold and at 779 ns at fast_cold, and unmuted the LNA eight reference periods later. Under the 50 mV ripple, the four symbols then settled within 0.10 MHz of plus and minus 1 MHz over the last 150 ns of each at every corner (worst 0.100, 0.097, 0.067 and 0.084 MHz at tt, slow_hot, slow_cold and fast_cold). The core drew 6.19 mW at tt while receiving, and 5.05, 4.76 and 7.61 mW at the other three corners.
+The figures are those of the clean-clone CI run named in the README's results table, on the schematic with estimated wire loads. The whole-circuit run presets the loop filter so that the free-running VCO sits about 4 MHz above 64 times the reference at tt and slow_cold and below it at slow_hot and fast_cold, and the controller locks it at settle code 1. The loop pulled the VCO in by 5.15, 1.84, 2.91 and 3.67 MHz at tt, slow_hot, slow_cold and fast_cold, and the hold opened at 1160 ns (1148 ns at fast_cold), with the settled free-running frequency then +0.94, -0.17, +0.10 and -0.44 MHz from 5.2 GHz. Under the 50 mV ripple, the four symbols after the unmute settled within 0.13 MHz of plus and minus 1 MHz over the last 150 ns of each at every corner (worst 0.078, 0.097, 0.112 and 0.125 MHz). The core drew 6.20 mW at tt while receiving, and 5.07, 4.81 and 7.60 mW at the other three corners.
 
-After the opening, vctrl falls by 2 to 3.4 mV/us in these runs, most of it the simulator's Newton tolerance on the varactors' charge rather than leakage (``doc/failures/wc_vctrl_droop.md``). The hold capacitor C1 is 24 pF, twice what the loop needs, to halve that droop. The droop bench, which is to give the figure for the stretch row at 85 C, is not built yet (``signoff/pending``).
+The opening error is a fifth of the pull-in at settle code 1, because C1 follows the locking vctrl through the filter's zero (R C1 = 600 ns). A part that starts more than about 5 MHz away from 64 times the reference should use settle code 2 or 3 (``doc/failures/wc_opening_error.md``).
+
+Hold time
+---------
+
+Once the loop is open, the receiver holds its frequency only as long as vctrl holds on the hold capacitors (C1 24 pF, C2 0.6 pF). Gate tunnelling into vctrl, in the hold's vctrl-side NMOS dummy and in the varactors under the RF swing, makes vctrl rise, and the free-running frequency with it. The hold time below is the time for the free-running frequency to drift by 1 MHz. The figures come from the droop bench on the schematic (``signoff sim signoff/hallock.toml droop`` at commit 2161a5a, ``doc/droop.rst``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Droop (mV/ms)
+     - Hold time for 1 MHz (us)
+     - 10 us bits
+   * - ff, 1.32 V, 0 C
+     - 31.7
+     - 31.5
+     - 3
+   * - ff, 1.32 V, 27 C
+     - 39.0
+     - 25.1
+     - 2
+   * - ff, 1.32 V, 85 C
+     - 63.4
+     - 14.7
+     - 1
+   * - tt, 1.2 V, 27 C
+     - 20.8
+     - 47.6
+     - 4
+
+The stretch row of 10 mV/ms at 85 C on the fast corner is missed by a factor of 6.3, and the packet that one opening of the loop serves is short at hot. The slow corners were not run. C1 is 24 pF, twice the 12 pF that the loop needs, and the hold time scales with it. The leakage has to be cut at its sources to reach the stretch row, because 10 mV/ms at ff and 85 C would need a 144 pF node.

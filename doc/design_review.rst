@@ -60,7 +60,7 @@ The plan was reviewed against the specification before any circuit was drawn, by
    * - 10
      - The varactors' channels add 0.25 to 0.5 pF to C2 on vctrl, and with the PFD's half-period lag the phase margin falls to 43.8 degrees at fast_cold, while a bench reading only the drawn filter reports 55.
      - Fails pll_phase_margin at a corner.
-     - R 25 kOhm, C1 24 pF (twice what the loop needs, against droop), C2 0.6 pF drawn. The stability bench reads the whole vctrl capacitance with the varactors from the netlist and includes the half-period lag.
+     - R 25 kOhm, C1 24 pF (for the hold time, finding 23), C2 0.6 pF drawn. The stability bench reads the whole vctrl capacitance with the varactors from the netlist and includes the half-period lag.
      - pll_stability at every corner.
    * - 11
      - The CPU budget left out band searches, planted faults and the sequence itself, and each whole-circuit run sat near the default time-out.
@@ -175,7 +175,7 @@ The lean circuit was read as a whole, with an operating point and ac run at slow
    * - 20
      - The whole-circuit bench preset the loop filter within 1 MHz of lock, so the row would pass with a dead pump, and nothing held the frequency error at the opening.
      - The specification's "the controller locks and opens it" was not shown.
-     - The search deck presets the filter so that the free-running VCO sits about 4 MHz above 5.2 GHz at tt and slow_cold and below at slow_hot and fast_cold, and the loop pulls it in by 1.8 to 5.2 MHz. The bench prints the pull-in and the opening error, the settled free-running frequency over one ripple period after the pump's disable. At the bench's reltol the varactors' charge error holds vctrl 1.3 to 2.7 mV below C1 once the detector stops, which the figure takes out with the VCO gain (``doc/failures/wc_opening_error.md``). Settle code 1 (64 periods) lets C1 catch up with the locking vctrl, where code 0 left 2.1 MHz at tt.
+     - The search deck presets the filter so that the free-running VCO sits about 4 MHz above 5.2 GHz at tt and slow_cold and below at slow_hot and fast_cold, and the loop pulls it in by 1.8 to 5.2 MHz. The bench prints the pull-in and the opening error, the settled free-running frequency over one ripple period after the pump's disable. At the bench's reltol the varactors' charge error holds vctrl 1.3 to 2.7 mV below C1 once the detector stops, which the figure takes out with the VCO gain (``doc/failures/wc_opening_error.md``). Settle code 1 (64 periods) lets C1 catch up with the locking vctrl, where code 0 left 2.1 MHz at tt. Halving R was run and rejected. The margin at tt is 0.06 MHz, and a run with the step ceiling a quarter smaller pulled in by 6.15 MHz and opened 1.27 MHz off, since what is left is about a fifth of the pull-in.
      - open_error, a row of the project's own configuration, at most 1 MHz either way at every corner (wc), with whole_typical and whole_corners from the same runs.
    * - 21
      - The start-up row was timed from pd, which fell 3 to 4 reference periods after en, so from the en pin the core reached 90% in 54 to 76 ns.

@@ -17,35 +17,39 @@ hallock is a 5.2 GHz injection-locked FSK receiver core on IHP SG13G2 for a wear
 
 ## Results
 
-Every figure below is from the schematic, with estimated wire loads. No row has been judged on an extracted layout yet. The figures come from the `signoff run signoff/hallock.toml` of `.ci/run` in a clean clone on 2026-12-21 (commit bd5e4a9), which ended in SIGNOFF OPEN with every row that is built met. Its rows not yet built, and the figures not yet met, are listed in `signoff/pending`. Each block's shortest bench was also run at seven crossings of process, passives, supply and temperature, outside CI, and met every row there (`doc/crossings.rst`).
+Every figure below is from the schematic, with estimated wire loads. No row has been judged on an extracted layout yet. The figures come from the `signoff run signoff/hallock.toml` of `.ci/run` in a clean clone on 2026-12-21 (commit ce701e7), which ended in SIGNOFF OPEN with every row that is built met. Its rows not yet built, and the figures not yet met, are listed in `signoff/pending`. Each block's shortest bench was also run at seven crossings of process, passives, supply and temperature, outside CI, and met every row there (`doc/crossings.rst`).
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold | from |
 |---|---|---|---|---|---|---|
+| whole_typical (MHz) | at most 0.3 | 0.078 | | | | schematic |
+| whole_corners (MHz) | at most 0.3 | 0.078 | 0.097 | 0.112 | 0.125 | schematic |
+| active_power (mW) | at most 8 | 6.20 | | | | schematic |
 | tuning_low (GHz) | at most 5.1 | 5.044 | 5.043 | 5.000 | 4.963 | schematic, band 1 (band 2 at fast_cold) |
 | tuning_high (GHz) | at least 5.3 | 5.494 | 5.488 | 5.457 | 5.379 | schematic |
 | lock_range (MHz) | at least 5 | 7.35 | 5.95 | 6.49 | 8.98 | schematic |
 | pushing (MHz/V) | at most 40 | 10.1 | 11.9 | 20.1 | 15.3 | schematic |
 | open_step (MHz) | -2 to 2, mean plus and minus 3 sigma of 12 samples | -0.419 to -0.093 | -0.408 to -0.072 | -0.666 to 0.079 | -0.506 to 0.243 | schematic |
 | startup_gain (dB) | at least 10 | 11.97 | 11.55 | 12.59 | 12.00 | schematic |
-| startup_time (ns) | at most 40 | 20.6 | 25.1 | 27.3 | 16.8 | schematic |
-| whole_typical (MHz) | at most 0.3 | 0.100 | | | | schematic |
-| whole_corners (MHz) | at most 0.3 | 0.100 | 0.097 | 0.067 | 0.084 | schematic |
-| active_power (mW) | at most 8 | 6.19 | | | | schematic |
+| startup_time (ns), from the en pin | at most 40 | 20.6 | 25.2 | 27.4 | 16.8 | schematic |
 | lna_stability (mu) | at least 1 | 1.328 | 1.310 | 1.307 | 1.356 | schematic |
 | pll_phase_margin (deg) | at least 45 | 52.4 | 51.7 | 53.9 | 57.5 | schematic |
+| hold_droop (mV/ms), stretch | at most 10, fast_cold at 85 C | | | | 63.4, missed | schematic |
 | controller_reset (unknown outputs) | 0 | 0 | | | | Icarus, no corner |
+| open_error (MHz), own row | -1 to 1 | +0.94 | -0.17 | +0.10 | -0.44 | schematic |
 | lna_mute (dB), own row | at least 20 | 28.95 | 27.61 | 28.41 | 28.86 | schematic |
 | prescaler_division, own row | 15.5 to 16.5 | 15.99 | 15.98 | 15.98 | 15.99 | schematic |
 | varactor_level_supply (mV/V), own row | -10 to 10 | 1.33 | 2.59 | 3.48 | 1.05 | schematic |
-| model_agreement, model_lock_m55, hold_droop, controller_bench, flow rows | | not built | | | | |
+| model_agreement, model_lock_m55, controller_bench, flow rows | | not built | | | | |
 
-The CI run took 2982 s (49.7 minutes) on 8 cores, over the 45 minutes that the plan allows, and each whole-circuit run took 1552 to 1832 CPU s against its 25 minutes. A second clean-clone run of commit cf5a3ba gave the same figures in 3742 s (`doc/cpu.rst`, `signoff/pending`).
+The whole-circuit run starts from a preset about 4 MHz off 64 times the reference (above at tt and slow_cold, below at slow_hot and fast_cold), and the loop pulled the VCO in by 5.15, 1.84, 2.91 and 3.67 MHz before the controller opened it at settle code 1. The opening error at tt has 0.06 MHz of margin, and a hand run with a 7.5 ps ceiling moved it to 1.27 MHz (`doc/failures/wc_opening_error.md`). The hold droop is real leakage, gate tunnelling in the hold's vctrl-side dummy and in the varactors, and gives a hold time of 14.7 us for 1 MHz at the fast corner and 85 C (`doc/droop.rst`).
 
-The project's own rows add to the specification's: the LNA's mute (lna_mute, at least 20 dB), the division of the top's own prescaler at 5.6 GHz from 300 mV (prescaler_division), and the supply sensitivity of the varactor gate level (varactor_level_supply, at most 10 mV/V).
+The CI run holds about 472 M device-points against the 550 M allowed, and every bench is within its device-point budget. It took 2231 s on 8 cores shared with hand runs (`doc/cpu.rst`).
+
+The project's own rows add to the specification's: the opening error of the whole-circuit run from a preset about 4 MHz off (open_error, the settled free-running frequency after the loop opens, at most 1 MHz from 64 times the reference), the LNA's mute (lna_mute, at least 20 dB), the division of the top's own prescaler at 5.6 GHz from 300 mV (prescaler_division), and the supply sensitivity of the varactor gate level (varactor_level_supply, at most 10 mV/V).
 
 ## Commands
 
-The whole-circuit run at the typical corner (the main job), which takes about 29 CPU minutes and prints the preset, the symbol errors, the opening error and the active power:
+The whole-circuit run at the typical corner (the main job), about 54 M device-points (437 CPU s in a hand run on 2026-12-21, and about 40 minutes at the slowest device cost seen, 12.6 us a device iteration), which prints the preset, the pull-in, the opening error, the symbol errors and the active power:
 
     make wc
 
@@ -57,13 +61,13 @@ Each block's shortest bench at the crossings of process, passives, supply and te
 
     make crossings
 
-`make` alone compiles the co-simulated controller, which both need, and `make tables` makes the gm/ID and FO4 tables that the sizing scripts read.
+`make wc`, `make test` and `make crossings` first make a Python venv in `.venv` with the packages the project imports (numpy, matplotlib, pytest) and compile the co-simulated controller. `make` alone compiles the controller, and `make tables` makes the gm/ID and FO4 tables that the sizing scripts read.
 
 ## What the project needs
 
 - `signoff`, the sign-off command installed on these machines. It runs every bench at the typical, slow and fast corners and holds each figure to the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 - ngspice 45 with the OSDI models of the kit, Icarus Verilog 13 (the controller runs inside ngspice through d_cosim), Python 3.10 or later with numpy (the bench commands run as `python3 -m hallock.command.NAME`, and the Makefile puts `python/` on PYTHONPATH), and the SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
-- `.ci/run` makes a Python venv with the packages the project imports (numpy, matplotlib, pytest) and runs the test command in it.
+- `.ci/run` installs make, patch and python3-venv with apt-get and runs `make test`.
 
 ## Layout
 

@@ -18,7 +18,10 @@ Cause: at the deck's reltol of 5e-3, the Newton tolerance on the varactors' char
 
 Fix: the row's figure is the settled free-running frequency, the frequency over the ripple period less the VCO gain (from the search deck, 10 mV above the preset) times the mean of vctrl less C1's plate over the same period. That is the frequency that vctrl gives once it rests on C1, where the real leakage holds it within 0.1 mV. The raw frequency and the offset are printed beside it (`open_error_raw_mhz`, `vctrl_offset_mv`). The window is one period of the bench's 20 MHz ripple, because its 1 ns edges swing the frequency by about 10 MHz and a window of 1.4 periods read up to 1 MHz of the ripple.
 
-With the offset taken out, settle code 0 still left +2.10 MHz at tt, where C1 had not caught up with the locking vctrl after a pull-in of 3.9 MHz, through the filter's slow zero (R C1 is 600 ns). Settle code 1, 32 periods more, brings that to +0.94 MHz. The record's first symbol moves to 1.3 us.
+With the offset taken out, settle code 0 still left +2.10 MHz at tt, where C1 had not caught up with the locking vctrl after a pull-in of 3.9 MHz, through the filter's slow zero (R C1 is 600 ns). What is left at the opening is close to the pull-in times exp(-t / R C1), with t the time from the loop's closing, 0.67 us at settle code 0 and 1.06 us at code 1. Two ways to shorten it were run:
+
+- R halved to 12.5 kOhm with C1 kept at 24 pF, at settle code 0 (hand runs at every corner, 2026-12-21). A linear model of the loop gave 0.16 MHz at the opening for a 5 MHz pull-in and a phase margin near 60 degrees, and pll_stability measured 57.8 to 60.3 degrees. In the whole circuit, though, the varactors' start-up kick puts the VCO 20 to 65 MHz off when the loop first closes, and the loop's halved bandwidth (1.2 to 1.5 MHz) recovered from it more slowly. At slow_hot the VCO was still 1.5 MHz high at 650 ns, and the opening errors were +1.10, -2.42, +0.03 and +1.09 MHz at tt, slow_hot, slow_cold and fast_cold. R stays at 25 kOhm.
+- Settle code 1, 32 periods more, brings tt to +0.94 MHz. The record's first symbol moves to 1.3 us.
 
 Result (`signoff sim signoff/hallock.toml wc` at every corner, commit d6d3d4a, 2026-12-21):
 
@@ -29,4 +32,6 @@ Result (`signoff sim signoff/hallock.toml wc` at every corner, commit d6d3d4a, 2
 | slow_cold | +4.83 | -2.91 | -1.05 | +0.10 | 0.112 | 303,966 |
 | fast_cold | -3.74 | +3.67 | -2.95 | -0.44 | 0.125 | 266,881 |
 
-The pull-in is the move of C1's plate from the hold's first closing to its opening, at the search deck's VCO gain. It differs from the preset because the varactors' start-up kick moves the plate by up to 5 mV before the hold first closes. A dead pump leaves the opening error near minus the pull-in (1.8 to 5.2 MHz), so the row fails without the loop. The margin at tt is 0.06 MHz.
+The pull-in is the move of C1's plate from the hold's first closing to its opening, at the search deck's VCO gain. It differs from the preset because the varactors' start-up kick moves the plate by up to 5 mV before the hold first closes. A dead pump leaves the opening error near minus the pull-in (1.8 to 5.2 MHz), so the row fails without the loop.
+
+The margin at tt is 0.06 MHz, and it does not hold against the step. A hand run at tt with the ceiling a quarter smaller, 7.5 ps, preset at that step (`signoff sim signoff/hallock.toml wc --corner tt` on a copy of commit d6d3d4a with STEP at 7.5 ps), searched a preset 12.8 mV lower, pulled in by 6.15 MHz and opened 1.27 MHz off, outside the row, while its four symbol errors moved by 0.031 MHz at most. The residual is about a fifth of the pull-in at settle code 1, so a pull-in above about 5 MHz misses the row. Settle code 2 would leave about a twentieth, but adds 0.79 us to the record, about 80 M device-points a corner against the whole-circuit run's 60 M.
