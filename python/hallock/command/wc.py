@@ -14,9 +14,11 @@ C1's plate over that period. At the deck's reltol of 5e-3 the Newton
 tolerance on the varactors' charge acts as 60 to 100 nA out of vctrl, which
 holds vctrl 1.3 to 2.7 mV below the plate through R once the detector stops,
 where the real leakage (doc/droop.rst) holds it within 0.1 mV
-(doc/failures/wc_opening_error.md). The raw frequency is printed beside it. The pull-in is the move of C1's plate from the first closing
-of the hold to its opening, in MHz at the VCO gain of the search deck; C1 is
-read rather than vctrl, since the varactors' start-up kick moves vctrl alone.
+(doc/failures/wc_opening_error.md). The raw frequency is printed beside it.
+
+The pull-in is the move of C1's plate from the first closing of the hold to
+its opening, in MHz at the VCO gain of the search deck. C1 is read rather
+than vctrl, since the varactors' start-up kick moves vctrl alone.
 """
 
 import numpy as np
@@ -134,6 +136,8 @@ def main():
     above = preset.free_frequency(corner, "gain", choice.band, choice.vctrl + GAIN_STEP, STEP,
                                   preset.SEARCH_STOP, preset.SEARCH_WINDOW, params=search_params)
     gain = (above - choice.frequency) / GAIN_STEP
+    if not gain > 0:
+        raise SystemExit(f"wc: VCO gain {gain!r} Hz/V from the search deck is not positive")
     t_sym0 = T_SYM0
     params = {
         "band0": choice.band & 1,
