@@ -50,8 +50,8 @@ The plan was reviewed against the specification before any circuit was drawn, by
    * - 8
      - The lock detector sees only errors longer than a prescaler cycle, so lock is declared after 16 periods whatever the error, and a 10 to 20 MHz preset still holds 0.8 to 1.5 MHz when the loop opens at 48 periods.
      - Eats the open-step and detuning margins.
-     - Lock is declared from the divided phase in 22.5 degree steps, held through the quiet and settle counts (finding 14 below). The settle count is set by settle[1:0] (32 to 256 periods), and the whole-circuit bench presets the VCO within 1 MHz at its own corner and step.
-     - wc (open_error_mhz, preset_error_mhz); ``tests/test_controller_lock.py`` for each settle code.
+     - Lock is declared from the divided phase in 22.5 degree steps, held through the quiet and settle counts (finding 14 below). The settle count is set by settle[1:0] (32 to 256 periods). The whole-circuit bench presets the VCO about 4 MHz off and runs at settle code 1 (finding 20 below).
+     - open_error, a row of the project's own (wc); ``tests/test_controller_lock.py`` for each settle code.
    * - 9
      - Choosing the band nearest 5.2 GHz at mid-range leaves 15 MHz of margin per half-band, and at slow_cold an off-centre band reaches only 5.291 GHz at 0.85 V.
      - Blocks tuning_high at a corner.
