@@ -3,7 +3,7 @@ CPU time
 
 Each ngspice run uses one thread. An sg13_lv device costs one device iteration per Newton iteration in every time point, switching or not, at about three iterations a point, and one device iteration takes from about 2.5 to 12.6 us depending on the machine and its load. A bench's cost is therefore counted in device-points, its sg13_lv devices (kit cells included) times its time points, and held to the budgets of the plan. The whole CI run is held to 550 M device-points. The command benches print their simulators' CPU (``cpu_s``) and the time points of all their runs (``time_points``), and each deck's own count is in its ``run.log``.
 
-The figures below are from the clean-clone run of ``.ci/run`` named in the README (commit ce701e7, 2026-12-21), at the typical corner. That run shared the 8 cores with up to eight hand runs of the whole circuit and the loop's stability, so its CPU times are those of a loaded machine.
+The figures below are from the clean-clone run of ``.ci/run`` named in the README (commit 8e16651, 2026-12-21, with ``../shared`` beside the clone and an empty HOME), at the typical corner, on 8 cores with nothing else running. An earlier clean-clone run of commit ce701e7, the same circuit and benches, gave the same figures while it shared the cores with up to eight hand runs, and its CPU times were 2.7 to 4.1 times these.
 
 .. list-table::
    :header-rows: 1
@@ -18,49 +18,49 @@ The figures below are from the clean-clone run of ``.ci/run`` named in the READM
      - 188 (67 in the free-running search)
      - 271,129 in the whole-circuit deck, 40,664 in six search runs and one gain run
      - 53.7 M
-     - 1359 s
+     - 358 s
      - 60 M
    * - step, one mismatch sample
      - 100
      - 23,655 to 26,679
      - 2.4 to 2.7 M
-     - 51 to 77 s
+     - 15 to 22 s (13 to 45 s over the 48 samples)
      - 3 M
    * - lockrange
      - 67
      - 147,264
      - 9.9 M
-     - 250 s
+     - 80 s
      - 10 M
    * - tuning
      - 67
      - 113,680
      - 7.6 M
-     - 167 s
+     - 62 s
      - 10 M
    * - pll_stability
      - 76 (VCO runs 67)
      - 75,405
      - 5.1 to 5.7 M
-     - 112 s
+     - 32 s
      - 6 M
    * - pushing
      - 67
      - 88,050
      - 5.9 M
-     - 140 s
+     - 48 s
      - 6 M
    * - startup
      - 74
      - 22,814
      - 1.7 M
-     - 43 s
+     - 13 s
      - 2 M
    * - droop, fast_cold at 85 C only
      - 92
      - 158,840
      - 14.6 M
-     - 331 s
+     - 80 s
      - a few M a tolerance, three tolerances
    * - prescaler
      - 73
@@ -91,4 +91,4 @@ The CI run as a whole holds about 472 M device-points: the four whole-circuit ru
 
 The whole-circuit run's record is 2.3 us. The loop closes about 96 ns after en, and the controller takes 16 quiet periods, 64 at settle code 1 and 5 of check before the hold opens at 1.16 us, then 8 guard periods to the unmute. The first symbol comes at 1.3 us. The settle code and the preset follow from the opening error (``doc/failures/wc_opening_error.md``). The ceiling is 10 ps. A hand run at tt with the ceiling a quarter smaller, 7.5 ps, preset at that step (``signoff sim signoff/hallock.toml wc --corner tt`` on a copy of commit d6d3d4a, 2026-12-21), moved the four symbol errors by 0.031 MHz at most (-0.068, -0.036, -0.078 and -0.039 MHz against -0.089, -0.017, -0.048 and -0.011 MHz) and took 433 CPU s for 349,715 points. It moved the opening error from +0.94 to +1.27 MHz, because its preset was searched 12.8 mV lower and the loop pulled in by 6.15 MHz in place of 5.15.
 
-The clean-clone run of ``.ci/run`` named in the README took 2231 s on 8 cores, with the eight hand runs beside it for about 20 minutes. Its pytest passed (264 tests) in 160 s. Earlier clean-clone runs of the lean circuit, with 430 M device-points, took 2982 and 3742 s on the same machine, and 10 minutes on another, so wall time is not a figure of the design. The time-outs of the command benches leave room for the slowest machine seen: the whole-circuit run's 54 M device-points at tt, at 3.5 iterations a point and 12.6 us a device iteration, take about 40 minutes, against its 75.
+The clean-clone run of ``.ci/run`` named in the README took 538 s on 8 cores, and its pytest passed (264 tests) in 43 s. The run of ce701e7 took 2231 s with the hand runs beside it, and earlier clean-clone runs of the lean circuit, with 430 M device-points, took 2982 and 3742 s on the same machine, so wall time is not a figure of the design. The time-outs of the command benches leave room for the slowest machine seen: the whole-circuit run's 54 M device-points at tt, at 3.5 iterations a point and 12.6 us a device iteration, take about 40 minutes, against its 75.

@@ -17,7 +17,7 @@ hallock is a 5.2 GHz injection-locked FSK receiver core on IHP SG13G2 for a wear
 
 ## Results
 
-Every figure below is from the schematic, with estimated wire loads. No row has been judged on an extracted layout yet. The figures come from the `signoff run signoff/hallock.toml` of `.ci/run` in a clean clone on 2026-12-21 (commit ce701e7), which ended in SIGNOFF OPEN with every row that is built met. Its rows not yet built, and the figures not yet met, are listed in `signoff/pending`. Each block's shortest bench was also run at seven crossings of process, passives, supply and temperature, outside CI, and met every row there (`doc/crossings.rst`).
+Every figure below is from the schematic, with estimated wire loads. No row has been judged on an extracted layout yet. The figures come from the `signoff run signoff/hallock.toml` of `.ci/run` in a clean clone on 2026-12-21 (commit 8e16651), which ended in SIGNOFF OPEN with every row that is built met and the lock check passed. Its rows not yet built, and the figures not yet met, are listed in `signoff/pending`. Each block's shortest bench was also run at seven crossings of process, passives, supply and temperature, outside CI, and met every row there (`doc/crossings.rst`).
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold | from |
 |---|---|---|---|---|---|---|
@@ -43,7 +43,7 @@ Every figure below is from the schematic, with estimated wire loads. No row has 
 
 The whole-circuit run starts from a preset about 4 MHz off 64 times the reference (above at tt and slow_cold, below at slow_hot and fast_cold), and the loop pulled the VCO in by 5.15, 1.84, 2.91 and 3.67 MHz before the controller opened it at settle code 1. The opening error at tt has 0.06 MHz of margin, and a hand run with a 7.5 ps ceiling moved it to 1.27 MHz (`doc/failures/wc_opening_error.md`). The hold droop is real leakage, gate tunnelling in the hold's vctrl-side dummy and in the varactors, and gives a hold time of 14.7 us for 1 MHz at the fast corner and 85 C (`doc/droop.rst`).
 
-The CI run holds about 472 M device-points against the 550 M allowed, and every bench is within its device-point budget. It took 2231 s on 8 cores shared with hand runs (`doc/cpu.rst`).
+The CI run holds about 472 M device-points against the 550 M allowed, and every bench is within its device-point budget. It took 538 s on 8 cores with nothing else running (`doc/cpu.rst`).
 
 The project's own rows add to the specification's: the opening error of the whole-circuit run from a preset about 4 MHz off (open_error, the settled free-running frequency after the loop opens, at most 1 MHz from 64 times the reference), the LNA's mute (lna_mute, at least 20 dB), the division of the top's own prescaler at 5.6 GHz from 300 mV (prescaler_division), and the supply sensitivity of the varactor gate level (varactor_level_supply, at most 10 mV/V).
 
