@@ -102,7 +102,9 @@ Operation
      - 256
      - 2.39 MHz
 
-A band that cannot reach 64 times the reference is never declared locked, which makes ``locked`` usable to find the band of a part. ``doc/controller.rst`` describes the detector.
+Settle codes 0 and 1 open the loop before C1 has caught up with the locking vctrl, which C1 follows through the filter's zero (R C1 is 600 ns). After the opening vctrl settles onto C1's charge, so the frequency step at the opening grows with the distance that the loop pulled the VCO in. Code 0 misses the specification's 2 MHz opening step, with 2.10 MHz left at tt after a pull-in of 3.9 MHz (``doc/failures/wc_opening_error.md``), and must not be used. Code 1 holds the step from a start within about 4 MHz of 64 times the reference, as in the whole-circuit run under Results. A part that starts further away must use code 2 or 3.
+
+A band that misses 64 times the reference by more than the error given above for the settle code in use is never declared locked, which makes ``locked`` usable to find the band of a part. ``doc/controller.rst`` describes the detector.
 
 Injection path
 --------------
@@ -157,8 +159,6 @@ Results
 -------
 
 The figures are those of the clean-clone CI run named in the README's results table, on the schematic with estimated wire loads. The whole-circuit run presets the loop filter so that the free-running VCO sits about 4 MHz above 64 times the reference at tt and slow_cold and below it at slow_hot and fast_cold, and the controller locks it at settle code 1. The loop pulled the VCO in by 5.15, 1.84, 2.91 and 3.67 MHz at tt, slow_hot, slow_cold and fast_cold, and the hold opened at 1160 ns (1148 ns at fast_cold), with the settled free-running frequency then +0.94, -0.17, +0.10 and -0.44 MHz from 5.2 GHz. Under the 50 mV ripple, the four symbols after the unmute settled within 0.13 MHz of plus and minus 1 MHz over the last 150 ns of each at every corner (worst 0.078, 0.097, 0.112 and 0.125 MHz). The core drew 6.20 mW at tt while receiving, and 5.07, 4.81 and 7.60 mW at the other three corners.
-
-The opening error is a fifth of the pull-in at settle code 1, because C1 follows the locking vctrl through the filter's zero (R C1 = 600 ns). A part that starts more than about 5 MHz away from 64 times the reference should use settle code 2 or 3 (``doc/failures/wc_opening_error.md``).
 
 Hold time
 ---------

@@ -175,7 +175,7 @@ The lean circuit was read as a whole, with an operating point and ac run at slow
    * - 20
      - The whole-circuit bench preset the loop filter within 1 MHz of lock, so the row would pass with a dead pump, and nothing held the frequency error at the opening.
      - The specification's "the controller locks and opens it" was not shown.
-     - The search deck presets the filter so that the free-running VCO sits about 4 MHz above 5.2 GHz at tt and slow_cold and below at slow_hot and fast_cold, and the loop pulls it in by 1.8 to 5.2 MHz. The bench prints the pull-in and the opening error, the settled free-running frequency over one ripple period after the pump's disable. At the bench's reltol the varactors' charge error holds vctrl 1.3 to 2.7 mV below C1 once the detector stops, which the figure takes out with the VCO gain (``doc/failures/wc_opening_error.md``). Settle code 1 (64 periods) lets C1 catch up with the locking vctrl, where code 0 left 2.1 MHz at tt. Halving R was run and rejected. The margin at tt is 0.06 MHz, and a run with the step ceiling a quarter smaller pulled in by 6.15 MHz and opened 1.27 MHz off, since what is left is about a fifth of the pull-in.
+     - The search deck presets the filter so that the free-running VCO sits about 4 MHz above 5.2 GHz at tt and slow_cold and below at slow_hot and fast_cold, and the loop pulls it in by 1.8 to 5.2 MHz. The bench prints the pull-in and the opening error, the settled free-running frequency over one ripple period after the pump's disable. At the bench's reltol the varactors' charge error holds vctrl 1.3 to 2.7 mV below C1 once the detector stops, which the figure takes out with the VCO gain (``doc/failures/wc_opening_error.md``). Settle code 1 (64 periods) lets C1 follow the locking vctrl further, where code 0 left 2.1 MHz at tt. Halving R was run and rejected. The margin at tt is 0.06 MHz, and a run with the step ceiling a quarter smaller pulled in by 6.15 MHz and opened 1.27 MHz off.
      - open_error, a row of the project's own configuration, at most 1 MHz either way at every corner (wc), with whole_typical and whole_corners from the same runs.
    * - 21
      - The start-up row was timed from pd, which fell 3 to 4 reference periods after en, so from the en pin the core reached 90% in 54 to 76 ns.
@@ -192,3 +192,8 @@ The lean circuit was read as a whole, with an operating point and ac run at slow
      - Hold time unknown; C1's area set by a numerical effect.
      - A droop bench reads the static currents into the held vctrl with the VCO oscillating, at reltol 1e-3, 1e-4 and 1e-5 (``doc/droop.rst``). At the fast corner and 85 C vctrl rises 63.4 mV/ms, from gate tunnelling in the hold's vctrl-side NMOS dummy and in the varactors, which gives a hold time of 14.7 us for 1 MHz. C1 stays at 24 pF, since the leakage is real and the hold time scales with C1. The off gate carries 0.1 pA, not the 1 to 4 nA estimated in finding 12.
      - droop (hold_droop, a stretch row, printed and missed), with its convergence over reltol in ``doc/droop.rst``.
+   * - 24
+     - Codes 0 and 1 open before C1 catches up, yet the datasheet offered both within 5 MHz. Code 0 left 2.10 MHz at tt.
+     - Misses open_step.
+     - Code 0 withdrawn, code 1 limited to starts within about 4 MHz.
+     - wc at code 1.
