@@ -28,7 +28,7 @@ Every figure below is from the schematic, with estimated wire loads. No row has 
 | tuning_high (GHz) | at least 5.3 | 5.494 | 5.488 | 5.457 | 5.379 | schematic |
 | lock_range (MHz) | at least 5 | 7.35 | 5.95 | 6.49 | 8.98 | schematic |
 | pushing (MHz/V) | at most 40 | 10.1 | 11.9 | 20.1 | 15.3 | schematic |
-| open_step (MHz) | -2 to 2, mean plus and minus 3 sigma of 12 samples | -0.419 to -0.093 | -0.408 to -0.072 | -0.666 to 0.079 | -0.506 to 0.243 | schematic, the hold gate's charge with the loop filter settled, to which the opening error (open_error) adds in the controller's sequence |
+| open_step (MHz) | -2 to 2, mean plus and minus 3 sigma of 12 samples | -0.419 to -0.093 | -0.408 to -0.072 | -0.666 to 0.079 | -0.506 to 0.243 | schematic, the hold gate's charge alone, with the loop filter settled. In the controller's sequence C1's lag behind the locking vctrl adds to it, and open_error is the sum |
 | startup_gain (dB) | at least 10 | 11.97 | 11.55 | 12.59 | 12.00 | schematic |
 | startup_time (ns), from the en pin | at most 40 | 20.6 | 25.2 | 27.4 | 16.8 | schematic |
 | lna_stability (mu) | at least 1 | 1.328 | 1.310 | 1.307 | 1.356 | schematic |
