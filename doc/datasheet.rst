@@ -102,7 +102,7 @@ Operation
      - 256
      - 2.39 MHz
 
-Settle codes 0 and 1 open the loop before C1 has caught up with the locking vctrl, which C1 follows through the filter's zero (R C1 is 600 ns). After the opening vctrl settles onto C1's charge, so the frequency step at the opening grows with the distance that the loop pulled the VCO in. Code 0 misses the specification's 2 MHz opening step, with 2.10 MHz left at tt after a pull-in of 3.9 MHz (``doc/failures/wc_opening_error.md``), and must not be used. Code 1 holds the step from a start within about 4 MHz of 64 times the reference, as in the whole-circuit run under Results. A part that starts further away must use code 2 or 3.
+Settle codes 0 and 1 open the loop before C1 has caught up with the locking vctrl, which C1 follows through the filter's zero (R C1 is 600 ns). After the opening vctrl settles onto C1's charge, so the frequency step at the opening grows with the distance that the loop pulled the VCO in. Code 0 misses the specification's 2 MHz opening step, with 2.10 MHz left at tt after a pull-in of 3.9 MHz (``doc/failures/wc_opening_error.md``). Code 1 misses the step as well. The varactors' start-up kick moves C1 before the loop first closes, so the distance that the loop pulls the VCO in is larger than the start's distance from 64 times the reference, and at slow_hot code 1 opened more than 2 MHz off from a start a few MHz above it. Codes 0 and 1 must not be used. Codes 2 and 3 hold the step and must be used.
 
 A band that misses 64 times the reference by more than the error given above for the settle code in use is never declared locked, which makes ``locked`` usable to find the band of a part. ``doc/controller.rst`` describes the detector.
 

@@ -193,7 +193,7 @@ The lean circuit was read as a whole, with an operating point and ac run at slow
      - A droop bench reads the static currents into the held vctrl with the VCO oscillating, at reltol 1e-3, 1e-4 and 1e-5 (``doc/droop.rst``). At the fast corner and 85 C vctrl rises 63.4 mV/ms, from gate tunnelling in the hold's vctrl-side NMOS dummy and in the varactors, which gives a hold time of 14.7 us for 1 MHz. C1 stays at 24 pF, since the leakage is real and the hold time scales with C1. The off gate carries 0.1 pA, not the 1 to 4 nA estimated in finding 12.
      - droop (hold_droop, a stretch row, printed and missed), with its convergence over reltol in ``doc/droop.rst``.
    * - 24
-     - Codes 0 and 1 open before C1 catches up, yet the datasheet offered both within 5 MHz. Code 0 left 2.10 MHz at tt.
+     - Codes 0 and 1 open before C1 catches up. Code 0 missed at tt, code 1 at slow_hot.
      - Misses open_step.
-     - Code 0 withdrawn, code 1 limited to starts within about 4 MHz.
-     - wc at code 1.
+     - Codes 0 and 1 withdrawn for the opening step, codes 2 and 3 hold it.
+     - None, wc runs code 1.
