@@ -91,4 +91,4 @@ The CI run as a whole holds about 472 M device-points: the four whole-circuit ru
 
 The whole-circuit run's record is 2.3 us. The loop closes about 96 ns after en, and the controller takes 16 quiet periods, 64 at settle code 1 and 5 of check before the hold opens at 1.16 us, then 8 guard periods to the unmute. The first symbol comes at 1.3 us. The settle code and the preset follow from the opening error (``doc/failures/wc_opening_error.md``). The ceiling is 10 ps. A hand run at tt with the ceiling a quarter smaller, 7.5 ps, preset at that step (``signoff sim signoff/hallock.toml wc --corner tt`` on a copy of commit d6d3d4a, 2026-12-21), moved the four symbol errors by 0.031 MHz at most (-0.068, -0.036, -0.078 and -0.039 MHz against -0.089, -0.017, -0.048 and -0.011 MHz) and took 433 CPU s for 349,715 points. It moved the opening error from +0.94 to +1.27 MHz, because its preset was searched 12.8 mV lower and the loop pulled in by 6.15 MHz in place of 5.15.
 
-The clean-clone run of ``.ci/run`` named in the README took 538 s on 8 cores, and its pytest passed (264 tests) in 43 s. A clean-clone run of f9b6d03, which changed documents only, gave the same verdict and 17 of 22 spec items in 1422 s, with pytest at 128 s, on 8 cores and with no hand run beside it. The run of ce701e7 took 2231 s with the hand runs beside it, and earlier clean-clone runs of the lean circuit, with 430 M device-points, took 2982 and 3742 s on the same machine, so wall time is not a figure of the design. The time-outs of the command benches leave room for the slowest machine seen: the whole-circuit run's 54 M device-points at tt, at 3.5 iterations a point and 12.6 us a device iteration, take about 40 minutes, against its 75.
+The clean-clone run of ``.ci/run`` named in the README took 538 s on 8 cores, and its pytest passed (264 tests) in 43 s. A clean-clone run of f9b6d03, which changed documents only, gave the same verdict and 17 of 22 spec items in 1422 s, with pytest at 128 s, on 8 cores and with no hand run beside it, and one of 2e4af26, documents only again, gave them in 2420 s, with pytest at 180 s. The run of ce701e7 took 2231 s with the hand runs beside it, and earlier clean-clone runs of the lean circuit, with 430 M device-points, took 2982 and 3742 s on the same machine, so wall time is not a figure of the design. The time-outs of the command benches leave room for the slowest machine seen: the whole-circuit run's 54 M device-points at tt, at 3.5 iterations a point and 12.6 us a device iteration, take about 40 minutes, against its 75.
